@@ -1,0 +1,68 @@
+"""Builds the views of a position sensor specification into a folder."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .circuits.chain import CELL as CHAIN, chain_subcircuit
+from .kit import KitError, load_kit
+from .layout.chain import draw_chain
+from .layout.lef import write_lef
+from .layout.primitives import Canvas, LayoutError
+from .netlist import NetlistError, write_spice
+from .spec import PositionSensorSpec, SpecError, load_spec
+
+
+def to_origin(canvas: Canvas) -> None:
+    left, bottom, _, _ = canvas.bounds()
+    canvas.cell.transform(db.Trans(-left, -bottom))
+    for pin in canvas.pins:
+        x1, y1, x2, y2 = pin.box
+        pin.box = (x1 - left, y1 - bottom, x2 - left, y2 - bottom)
+
+
+def render(spec: PositionSensorSpec) -> dict:
+    """Every view of every cell, in memory: {relative path: text or Canvas}."""
+    kit = load_kit(spec.kit)
+    chain = draw_chain(spec, kit)
+    to_origin(chain)
+    title = f"{CHAIN}: pMOS chain of {spec.chain_devices} devices, W = {spec.chain.w} um, L = {spec.chain.l} um"
+    return {
+        f"views/{CHAIN}.spice": write_spice([chain_subcircuit(spec)], title),
+        f"views/{CHAIN}.lef": write_lef(chain),
+        f"gds/{CHAIN}.gds": chain,
+    }
+
+
+def build(spec: PositionSensorSpec, out: Path) -> list:
+    views = render(spec)
+    written = []
+    for relative, view in views.items():
+        path = Path(out) / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if isinstance(view, Canvas):
+            view.layout.write(str(path))
+        else:
+            path.write_text(view)
+        written.append(path)
+    return written
+
+
+def main(argv: list | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="schwerpunkt", description="Build the views of a position sensor.")
+    parser.add_argument("--spec", type=Path, help="specification in TOML (default: the default sensor)")
+    parser.add_argument("--out", type=Path, default=Path("build"), help="output folder (default: build)")
+    arguments = parser.parse_args(argv)
+    try:
+        spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
+        written = build(spec, arguments.out)
+    except (SpecError, KitError, LayoutError, NetlistError) as error:
+        print(f"schwerpunkt: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0

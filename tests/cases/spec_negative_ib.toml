@@ -1,0 +1,1 @@
+ib = -100e-9

@@ -1,0 +1,1 @@
+nodes = 0

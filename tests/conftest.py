@@ -1,0 +1,14 @@
+import pytest
+
+from schwerpunkt.kit import load_kit
+from schwerpunkt.spec import PositionSensorSpec
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return load_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return PositionSensorSpec()
