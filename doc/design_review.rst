@@ -1,0 +1,205 @@
+Design review
+=============
+
+Before any design work, the plan was given to reviewers who had no part in it
+and had only the requirements and the plan. They worked concrete cases through
+it with the kit's models and reported only the faults that a failing case
+showed (the design review of the plan). The plan was then fixed, and the table keeps
+one row per finding with the test or run that covers it, most of which are not
+built yet because only the chain cell ``psd_chain`` exists so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - O1
+     - Sized by the floor rule alone (W/L about 0.076), Mc leaves weak
+       inversion at 10 nA. Its slope rises from 72 mV/decade at 53 pA to
+       103 mV/decade at 10 nA (tt, 27 C). With ideal conveyors and mirrors
+       this gives nl_rms 1.73 % and nl_peak 3.23 % at 10 nA, and 1.98 % and
+       3.70 % at ss, 0 C. A wider Mc fails 1 nA at the end positions at
+       ff, 85 C through its current at VGS = 0. No single W/L passes both.
+     - serious
+     - Mc and its copies take their source from the rail ``vmc``, about
+       0.2 V below vdd, and the amplifier can drive the gate of Mc above that
+       rail. The floor then comes from gate drive, and Mc is sized for weak
+       inversion at 10 nA at ss, 0 C. The sizing engine checks both limits.
+     - Planned: sizing tests of both limits, and ``position`` rows at 10 nA
+       (ss, 0 C) and 1 nA (ff, 85 C). Not built yet.
+   * - O2
+     - The offset budget had no line for the chain. At the split input the
+       chain adds (sqrt(18) / 38) sigma(VT) / U, which is 0.46 % sigma at
+       27 C and 0.57 % at 0 C for W = 1 um, L = 2 um (40 seeds, chain
+       alone). The three-sigma total then comes to 2.33 %.
+     - serious
+     - A chain line of 0.18 % sigma is added, which asks for a gate area
+       W L of about 16 um2 or more per chain device. The other lines are
+       rebalanced (B2, B3).
+     - Planned: sizing test of the offset budget, and the ``offset`` row.
+       Not built yet.
+   * - O3
+     - The subcell table listed 20 pseudo-resistors, while every formula
+       counts 19. Built with 20, the split input gives I2 / I = 0.475, an
+       offset of -2.6 % of span at every corner.
+     - serious
+     - The chain has 19 devices between nodes 1 and 20, and those two nodes
+       are the conveyor ends.
+     - Netlist test of ``psd_chain`` counting 19 pMOS and 20 node pins.
+       Planned: numpy model against simulation. Not built yet.
+   * - O4
+     - With the ``step`` rows only stretch, an oscillating sensor would pass
+       every binding row, because all of them are operating points.
+     - moderate
+     - A binding ``settled`` row (at most 1 % peak-to-peak in the last
+       millisecond after each step) holds at every corner. Settling time and
+       overshoot stay stretch.
+     - Planned: ``step`` bench and ``settled`` row. Not built yet.
+   * - O5
+     - At vx = 0.9 V, a single-stage amplifier with an nMOS input pair cannot
+       drive the gate of Mc high enough. Its output stops at about 0.86 to
+       0.91 V, and the conveyor then delivers only about 0.5 nA.
+     - moderate
+     - vx is lowered to about 0.7 V. The amplifier is specified by its output
+       range, from the lowest gate voltage of Mc at 10 nA (ss, 0 C) up to vdd.
+     - Planned: amplifier output-range bench at ss, 0 C and ff, 85 C. Not
+       built yet.
+   * - L1
+     - The conflict of O1, shown on a full core with the replica bias. With
+       Mc at W/L 0.06, nl_rms is 2.13 to 2.41 % and nl_peak 3.89 to 4.39 % at
+       10 nA (tt 27 C, tt 0 C, ss 0 C). At W/L 0.16 and 0.5, 1 nA fails at
+       ff, 85 C (1.63 % and 3.54 % r.m.s.).
+     - serious
+     - Fixed with O1.
+     - As O1. Not built yet.
+   * - L2
+     - At k = 1 or k = 20 one end current is zero. At 1 nA, ff, 85 C the idle
+       Mc still sources 18 pA, and the p+ to n-well junctions of the chain
+       take about 50 pA of the input (25 pA per end). The end points then sit
+       about 4 % of span inside the line, and nl_rms is 1.10 %.
+     - serious
+     - Zero end current at ff, 85 C is a sizing case of its own, with every
+       diffusion on the chain and end nodes counted. A matched sink on each
+       end node keeps both conveyors in regulation at the end positions, and
+       its mismatch is a line of the offset budget.
+     - Planned: sizing test of the leakage sum, and ``position`` rows at
+       1 nA, ff, 85 C. Not built yet.
+   * - L3
+     - ngspice returned non-solutions without an error. At ss, 0 C a
+       transient-op fallback put the chain at 1.49 V with 2.5 mA from the
+       supply, and one Newton solve gave Io = 3.2 mA (4 of about 70 solves).
+       ``signoff`` voids a run only on an ngspice error or a failed measure,
+       so such points would be reported as figures.
+     - serious
+     - The control script of each bench checks every solve and quits with an
+       error when a node lies outside 0 to vdd, a regulated end is more than
+       1 mV from vx, or the supply current is out of bounds. Each position
+       starts from the solution before it.
+     - Planned: ``position`` bench, and a planted patch that breaks
+       convergence, which must void the run. Not built yet.
+   * - L4
+     - The single step covers end currents of 0.21 to 0.79 nA only, while
+       the transconductance of Mc changes by a factor of 190 between 53 pA
+       and 10 nA. No step starts from the railed state of an end position.
+     - moderate
+     - The ``step`` bench makes three steps (10 nA from node 1 to node 20,
+       1 nA from node 2 to node 19, 1 nA from node 5 to node 16). An AC
+       loop-gain bench at end currents of 53 pA and 10 nA is kept as a study.
+     - Planned: ``step`` bench and ``settled`` row. Not built yet.
+   * - L5
+     - An output compliance of 0.4 V to 0.8 V was claimed but benched at
+       0.6 V only. At ff, 85 C, moving ``iout`` from 0.6 V to 0.8 V shifts the
+       offset by -0.23 to -0.29 % of span.
+     - moderate
+     - Binding rows hold the output at 0.6 V. Stretch rows measure
+       nonlinearity and offset at 0.4 V and 0.8 V, and the datasheet states
+       only the compliance that was measured.
+     - Planned: stretch rows ``nl_rms_vout`` and ``offset_vout``. Not built
+       yet.
+   * - B1
+     - The conflict of O1, on a core with real Mc and M3/M4 (M3/M4 at
+       280/0.75 um, ideal tail). Mc at W/L 0.09 fails nl_rms at 10 nA at all
+       seven corners (1.46 % at tt 27 C, 1.72 % at ss 0 C). The floor-sized
+       stack also leaked 25 pA where the floor rule predicted 17 pA, because
+       the rule left out drain junctions.
+     - serious
+     - Fixed with O1, and the floor rule counts junction leakage. With Mc on
+       a rail 150 mV below the top of the amplifier output and W/L 0.36, the
+       same core stayed within 0.77 % r.m.s. and 2.06 % peak (ss 0 C and
+       tt 27 C at 10 nA, tt, ff and ss 85 C at 1 nA).
+     - As O1. Not built yet.
+   * - B2
+     - The 0.35 % share of the conveyor amplifiers needs input devices of at
+       least 505 um2 (pMOS) or 1588 um2 (nMOS). These inject 14 to 50 pA
+       (pMOS) or 4 to 23 pA (nMOS, 85 C) of gate current into the end node.
+       At 1 nA, ff, 85 C, 23 pA raises nl_rms from 0.71 % to 1.36 % and
+       nl_peak to 3.63 %.
+     - serious
+     - The input pair is nMOS near VGS = 0, sized from its measured
+       injection, and alpha is lowered from 8 to 6. The end sinks of L2 are
+       larger than the injection, which then acts as a common gain term.
+       Budget shares move to the low-impedance devices (the plan, Sizing).
+     - Planned: sizing test of the injection limit, and ``position`` rows at
+       1 nA, ff, 85 C. Not built yet.
+   * - B3
+     - The budget left out the chain (0.48 % sigma at 27 C and 0.53 % at
+       0 C over 200 samples, W = 1 um, L = 2 um), which gave 2.23 % at three
+       sigma before any systematic offset. It also kept no margin for a
+       sigma estimated from 40 samples (about 11 %).
+     - serious
+     - A chain line is added (W = 2 um, L = 4 um gave 0.27 % sigma in the
+       same run), and the design target becomes 1.5 % at three sigma.
+     - Planned: sizing test of the offset budget against a 40-sample run at
+       one point, and the ``offset`` row. Not built yet.
+   * - B4
+     - CI could not end within 60 minutes. Every offset sample ran the whole
+       21-point sweep, about 1200 runs with the halved-width fault, at 6 to
+       23 s each on one thread (100 to 300 devices), which is 2 to 8 CPU
+       hours.
+     - serious
+     - The ``offset`` row gets its own three-point bench ``center``. Sweeps
+       switch inputs with ``alter`` rather than ``alterparam`` and ``reset``
+       (8 s instead of 23 s at 300 devices), and stretch rows run at three
+       corners. The estimate is about 42 minutes on 2 cores (the plan, CI
+       time).
+     - Planned: CI run time, printed by ``.ci/run``. Not built yet.
+   * - B5
+     - With gmin and abstol both at 1e-15, k = 1 and k = 20 (2 of 21 points)
+       did not converge on the translinear pair at tt 27 C, 3 nA, which voids
+       the run. With abstol at 1e-14 every point converged, about three times
+       faster.
+     - serious
+     - gmin 1e-15 and abstol 1e-14 (0.02 % of the smallest end current).
+     - Planned: ``position`` bench at every corner. Not built yet.
+   * - Wide finger
+     - A single sg13_lv_pmos finger wider than about 20 um simulates wrongly.
+       At W = 40 um one finger gives 3.4 uA, where four fingers of 10 um give
+       41 uA.
+     - not graded
+     - Every finger is at most 10 um wide and 10 um long, inside the stated
+       range of the models (the plan, Hazards that set the sizes). Longer
+       devices are series stacks.
+     - Layout test that the MOS primitive refuses a finger wider or longer
+       than 10 um and accepts exactly 10 um.
+   * - Current and area
+     - No fault. The core current was estimated at 0.7 to 1 uA against the
+       specification's 2 uA, and the area at 8000 to 9500 um2 of gate area
+       against 20000 um2 (nMOS amplifier inputs, loads in strong inversion).
+     - none
+     - None needed.
+     - Planned: ``core_current`` and ``area`` rows on the whole sensor. Not
+       built yet.
+
+Note that ``psd_chain`` as built uses W = 2 um and L = 4 um (8 um2 per device),
+which gave 0.27 % sigma in B3, while the chain line of the offset budget is
+0.18 % and asks for about 16 um2 (O2, and the plan, Sizing). This is left for
+the sizing engine to resolve.
+
+Second review
+-------------
+
+The cases of the second review are entered below as they are worked.
