@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -14,7 +15,13 @@ from .layout.chain import draw_chain
 from .layout.lef import write_lef
 from .layout.primitives import Canvas, LayoutError
 from .netlist import NetlistError, write_spice
-from .spec import PositionSensorSpec, SpecError, load_spec
+from .sizing import SizingError, size_sensor
+from .spec import DeviceSize, PositionSensorSpec, SpecError, load_spec
+from .tables import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+DATA = ROOT / "data"
+LIMITS = ROOT / "signoff/psd.limits.toml"
 
 
 def to_origin(canvas: Canvas) -> None:
@@ -25,8 +32,17 @@ def to_origin(canvas: Canvas) -> None:
         pin.box = (x1 - left, y1 - bottom, x2 - left, y2 - bottom)
 
 
-def render(spec: PositionSensorSpec) -> dict:
+def sized(spec: PositionSensorSpec, data: Path = DATA) -> PositionSensorSpec:
+    """The specification with the chain size that the sizing engine chose, unless it fixes one."""
+    if spec.chain is not None:
+        return spec
+    chain = size_sensor(spec, data, LIMITS).devices["chain"]
+    return replace(spec, chain=DeviceSize(w=chain.w, l=chain.l))
+
+
+def render(spec: PositionSensorSpec, data: Path = DATA) -> dict:
     """Every view of every cell, in memory: {relative path: text or Canvas}."""
+    spec = sized(spec, data)
     kit = load_kit(spec.kit)
     chain = draw_chain(spec, kit)
     to_origin(chain)
@@ -60,7 +76,7 @@ def main(argv: list | None = None) -> int:
     try:
         spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
         written = build(spec, arguments.out)
-    except (SpecError, KitError, LayoutError, NetlistError) as error:
+    except (SpecError, KitError, LayoutError, NetlistError, SizingError, TableError) as error:
         print(f"schwerpunkt: {error}", file=sys.stderr)
         return 1
     for path in written:

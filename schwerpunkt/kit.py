@@ -152,3 +152,45 @@ def load_kit(name: str = "ihp-sg13g2") -> Kit:
     rules = read_rules(root / TECH_JSON)
     layers = read_layers(root / LAYER_PROPERTIES)
     return Kit(name=name, root=root, rules=rules, layers=layers)
+
+
+MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+
+
+@dataclass(frozen=True)
+class Pelgrom:
+    """Per-device mismatch: sigma(VT) = a_vt / sqrt(W L) in V and
+    sigma(beta) / beta = a_beta / sqrt(W L), with W and L in um."""
+
+    a_vt: float
+    a_beta: float
+
+
+def read_pelgrom(path: Path) -> dict:
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise KitError(f"mismatch library {path} is missing") from None
+    params = {}
+    for line in text.splitlines():
+        fields = line.replace("=", " = ").split()
+        if len(fields) >= 4 and fields[0].lower() == ".param" and fields[2] == "=":
+            try:
+                params[fields[1].lower()] = float(fields[3])
+            except ValueError:
+                raise KitError(f"mismatch library {path}: cannot read {line.strip()!r}") from None
+    coefficients = {}
+    for device in (NMOS, PMOS):
+        stem = device.replace("sg13_", "sg13g2_")
+        try:
+            a_vt, a_beta = params[f"{stem}_delvto_mm"], params[f"{stem}_factuo_mm"]
+        except KeyError as error:
+            raise KitError(f"mismatch library {path} has no parameter {error.args[0]}") from None
+        if a_vt <= 0 or a_beta <= 0:
+            raise KitError(f"mismatch library {path} gives {device} a coefficient that is not positive")
+        coefficients[device] = Pelgrom(a_vt=a_vt, a_beta=a_beta)
+    return coefficients
+
+
+def load_pelgrom(kit: Kit) -> dict:
+    return read_pelgrom(kit.root / MISMATCH_LIBRARY)

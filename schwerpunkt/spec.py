@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 import tomllib
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from .kit import SUPPORTED_KITS
@@ -41,7 +41,7 @@ class PositionSensorSpec:
     iref: float = 100e-9
     alpha: float = 6.0
     vdd: float = 1.2
-    chain: DeviceSize = field(default_factory=lambda: DeviceSize(w=2.0, l=4.0))
+    chain: DeviceSize | None = None
 
     def __post_init__(self) -> None:
         if self.kit not in SUPPORTED_KITS:
@@ -52,8 +52,8 @@ class PositionSensorSpec:
             _positive(name, getattr(self, name))
         if self.input_min >= self.input_max:
             raise SpecError(f"input_min ({self.input_min}) must be below input_max ({self.input_max})")
-        if not isinstance(self.chain, DeviceSize):
-            raise SpecError(f"chain must be a DeviceSize, not {self.chain!r}")
+        if self.chain is not None and not isinstance(self.chain, DeviceSize):
+            raise SpecError(f"chain must be a DeviceSize or left to the sizing, not {self.chain!r}")
 
     @property
     def chain_devices(self) -> int:

@@ -1,6 +1,7 @@
 import pytest
 
 from schwerpunkt.kit import load_kit
+from schwerpunkt.build import sized
 from schwerpunkt.spec import PositionSensorSpec
 
 
@@ -11,4 +12,4 @@ def kit():
 
 @pytest.fixture(scope="session")
 def spec():
-    return PositionSensorSpec()
+    return sized(PositionSensorSpec())

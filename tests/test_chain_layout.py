@@ -1,4 +1,12 @@
+import pytest
+
 from schwerpunkt.build import render
+from schwerpunkt.spec import DeviceSize, PositionSensorSpec
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return PositionSensorSpec(chain=DeviceSize(w=2.0, l=4.0))
 
 
 def test_size_matches_hand_calculation(spec):

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 
 def test_default_is_valid():
     spec = PositionSensorSpec()
-    assert (spec.nodes, spec.chain_devices, spec.chain) == (20, 19, DeviceSize(w=2.0, l=4.0))
+    assert (spec.nodes, spec.chain_devices, spec.chain) == (20, 19, None)
 
 
 @pytest.mark.parametrize("values, message", [

@@ -10,14 +10,14 @@ MACRO psd_chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN psd_chain 0 0 ;
-  SIZE 84.140 BY 3.490 ;
+  SIZE 68.085 BY 9.595 ;
   SYMMETRY X Y ;
   PIN vg
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.520 2.510 81.620 2.770 ;
+        RECT 2.095 8.615 65.985 8.875 ;
     END
   END vg
   PIN vdd
@@ -25,7 +25,7 @@ MACRO psd_chain
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.310 2.950 83.830 3.250 ;
+        RECT 0.310 9.055 67.775 9.355 ;
     END
   END vdd
   PIN in1
@@ -41,7 +41,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.695 0.000 4.985 0.500 ;
+        RECT 3.850 0.000 4.140 0.500 ;
     END
   END in2
   PIN in3
@@ -49,7 +49,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.075 0.000 9.365 0.500 ;
+        RECT 7.385 0.000 7.675 0.500 ;
     END
   END in3
   PIN in4
@@ -57,7 +57,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.455 0.000 13.745 0.500 ;
+        RECT 10.920 0.000 11.210 0.500 ;
     END
   END in4
   PIN in5
@@ -65,7 +65,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 17.835 0.000 18.125 0.500 ;
+        RECT 14.455 0.000 14.745 0.500 ;
     END
   END in5
   PIN in6
@@ -73,7 +73,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.215 0.000 22.505 0.500 ;
+        RECT 17.990 0.000 18.280 0.500 ;
     END
   END in6
   PIN in7
@@ -81,7 +81,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 26.595 0.000 26.885 0.500 ;
+        RECT 21.525 0.000 21.815 0.500 ;
     END
   END in7
   PIN in8
@@ -89,7 +89,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.975 0.000 31.265 0.500 ;
+        RECT 25.060 0.000 25.350 0.500 ;
     END
   END in8
   PIN in9
@@ -97,7 +97,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 35.355 0.000 35.645 0.500 ;
+        RECT 28.595 0.000 28.885 0.500 ;
     END
   END in9
   PIN in10
@@ -105,7 +105,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 39.735 0.000 40.025 0.500 ;
+        RECT 32.130 0.000 32.420 0.500 ;
     END
   END in10
   PIN in11
@@ -113,7 +113,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 44.115 0.000 44.405 0.500 ;
+        RECT 35.665 0.000 35.955 0.500 ;
     END
   END in11
   PIN in12
@@ -121,7 +121,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 48.495 0.000 48.785 0.500 ;
+        RECT 39.200 0.000 39.490 0.500 ;
     END
   END in12
   PIN in13
@@ -129,7 +129,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 52.875 0.000 53.165 0.500 ;
+        RECT 42.735 0.000 43.025 0.500 ;
     END
   END in13
   PIN in14
@@ -137,7 +137,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 57.255 0.000 57.545 0.500 ;
+        RECT 46.270 0.000 46.560 0.500 ;
     END
   END in14
   PIN in15
@@ -145,7 +145,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 61.635 0.000 61.925 0.500 ;
+        RECT 49.805 0.000 50.095 0.500 ;
     END
   END in15
   PIN in16
@@ -153,7 +153,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 66.015 0.000 66.305 0.500 ;
+        RECT 53.340 0.000 53.630 0.500 ;
     END
   END in16
   PIN in17
@@ -161,7 +161,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 70.395 0.000 70.685 0.500 ;
+        RECT 56.875 0.000 57.165 0.500 ;
     END
   END in17
   PIN in18
@@ -169,7 +169,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 74.775 0.000 75.065 0.500 ;
+        RECT 60.410 0.000 60.700 0.500 ;
     END
   END in18
   PIN in19
@@ -177,7 +177,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 79.155 0.000 79.445 0.500 ;
+        RECT 63.945 0.000 64.235 0.500 ;
     END
   END in19
   PIN in20
@@ -185,51 +185,51 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 83.535 0.000 83.825 0.500 ;
+        RECT 67.480 0.000 67.770 0.500 ;
     END
   END in20
   OBS
     LAYER Metal1 ;
       RECT 0.315 0.000 0.605 0.290 ;
-      RECT 4.695 0.000 4.985 0.290 ;
-      RECT 9.075 0.000 9.365 0.290 ;
-      RECT 13.455 0.000 13.745 0.290 ;
-      RECT 17.835 0.000 18.125 0.290 ;
-      RECT 22.215 0.000 22.505 0.290 ;
-      RECT 26.595 0.000 26.885 0.290 ;
-      RECT 30.975 0.000 31.265 0.290 ;
-      RECT 35.355 0.000 35.645 0.290 ;
-      RECT 39.735 0.000 40.025 0.290 ;
-      RECT 44.115 0.000 44.405 0.290 ;
-      RECT 48.495 0.000 48.785 0.290 ;
-      RECT 52.875 0.000 53.165 0.290 ;
-      RECT 57.255 0.000 57.545 0.290 ;
-      RECT 61.635 0.000 61.925 0.290 ;
-      RECT 66.015 0.000 66.305 0.290 ;
-      RECT 70.395 0.000 70.685 0.290 ;
-      RECT 74.775 0.000 75.065 0.290 ;
-      RECT 79.155 0.000 79.445 0.290 ;
-      RECT 83.535 0.000 83.825 0.290 ;
-      RECT 0.380 0.290 0.540 2.290 ;
-      RECT 4.760 0.290 4.920 2.290 ;
-      RECT 9.140 0.290 9.300 2.290 ;
-      RECT 13.520 0.290 13.680 2.290 ;
-      RECT 17.900 0.290 18.060 2.290 ;
-      RECT 22.280 0.290 22.440 2.290 ;
-      RECT 26.660 0.290 26.820 2.290 ;
-      RECT 31.040 0.290 31.200 2.290 ;
-      RECT 35.420 0.290 35.580 2.290 ;
-      RECT 39.800 0.290 39.960 2.290 ;
-      RECT 44.180 0.290 44.340 2.290 ;
-      RECT 48.560 0.290 48.720 2.290 ;
-      RECT 52.940 0.290 53.100 2.290 ;
-      RECT 57.320 0.290 57.480 2.290 ;
-      RECT 61.700 0.290 61.860 2.290 ;
-      RECT 66.080 0.290 66.240 2.290 ;
-      RECT 70.460 0.290 70.620 2.290 ;
-      RECT 74.840 0.290 75.000 2.290 ;
-      RECT 79.220 0.290 79.380 2.290 ;
-      RECT 83.600 0.290 83.760 2.290 ;
+      RECT 3.850 0.000 4.140 0.290 ;
+      RECT 7.385 0.000 7.675 0.290 ;
+      RECT 10.920 0.000 11.210 0.290 ;
+      RECT 14.455 0.000 14.745 0.290 ;
+      RECT 17.990 0.000 18.280 0.290 ;
+      RECT 21.525 0.000 21.815 0.290 ;
+      RECT 25.060 0.000 25.350 0.290 ;
+      RECT 28.595 0.000 28.885 0.290 ;
+      RECT 32.130 0.000 32.420 0.290 ;
+      RECT 35.665 0.000 35.955 0.290 ;
+      RECT 39.200 0.000 39.490 0.290 ;
+      RECT 42.735 0.000 43.025 0.290 ;
+      RECT 46.270 0.000 46.560 0.290 ;
+      RECT 49.805 0.000 50.095 0.290 ;
+      RECT 53.340 0.000 53.630 0.290 ;
+      RECT 56.875 0.000 57.165 0.290 ;
+      RECT 60.410 0.000 60.700 0.290 ;
+      RECT 63.945 0.000 64.235 0.290 ;
+      RECT 67.480 0.000 67.770 0.290 ;
+      RECT 0.380 0.290 0.540 8.230 ;
+      RECT 3.915 0.290 4.075 8.230 ;
+      RECT 7.450 0.290 7.610 8.230 ;
+      RECT 10.985 0.290 11.145 8.230 ;
+      RECT 14.520 0.290 14.680 8.230 ;
+      RECT 18.055 0.290 18.215 8.230 ;
+      RECT 21.590 0.290 21.750 8.230 ;
+      RECT 25.125 0.290 25.285 8.230 ;
+      RECT 28.660 0.290 28.820 8.230 ;
+      RECT 32.195 0.290 32.355 8.230 ;
+      RECT 35.730 0.290 35.890 8.230 ;
+      RECT 39.265 0.290 39.425 8.230 ;
+      RECT 42.800 0.290 42.960 8.230 ;
+      RECT 46.335 0.290 46.495 8.230 ;
+      RECT 49.870 0.290 50.030 8.230 ;
+      RECT 53.405 0.290 53.565 8.230 ;
+      RECT 56.940 0.290 57.100 8.230 ;
+      RECT 60.475 0.290 60.635 8.230 ;
+      RECT 64.010 0.290 64.170 8.230 ;
+      RECT 67.545 0.290 67.705 8.230 ;
   END
 END psd_chain
 
