@@ -29,7 +29,9 @@ built yet because only the chain cell ``psd_chain`` exists so far.
        0.2 V below vdd, and the amplifier can drive the gate of Mc above that
        rail. The floor then comes from gate drive, and Mc is sized for weak
        inversion at 10 nA at ss, 0 C. The sizing engine checks both limits.
-     - Planned: sizing tests of both limits, and ``position`` rows at 10 nA
+     - Sizing test ``test_review_o1_l1_b1_mc_floor_and_inversion_both_met``
+       (Mc W/L within the inversion and floor limits) and the sizing check
+       ``mc squares within floor``. Planned: ``position`` rows at 10 nA
        (ss, 0 C) and 1 nA (ff, 85 C). Not built yet.
    * - O2
      - The offset budget had no line for the chain. At the split input the
@@ -40,8 +42,9 @@ built yet because only the chain cell ``psd_chain`` exists so far.
      - A chain line of 0.18 % sigma is added, which asks for a gate area
        W L of about 16 um2 or more per chain device. The other lines are
        rebalanced (B2, B3).
-     - Planned: sizing test of the offset budget, and the ``offset`` row.
-       Not built yet.
+     - Sizing test ``test_review_o2_b3_offset_budget_includes_the_chain``.
+       The chain comes out at 8.1 by 3.2 um (25.6 um2) in the sizing
+       report. Planned: the ``offset`` row. Not built yet.
    * - O3
      - The subcell table listed 20 pseudo-resistors, while every formula
        counts 19. Built with 20, the split input gives I2 / I = 0.475, an
@@ -75,7 +78,7 @@ built yet because only the chain cell ``psd_chain`` exists so far.
        ff, 85 C (1.63 % and 3.54 % r.m.s.).
      - serious
      - Fixed with O1.
-     - As O1. Not built yet.
+     - As O1.
    * - L2
      - At k = 1 or k = 20 one end current is zero. At 1 nA, ff, 85 C the idle
        Mc still sources 18 pA, and the p+ to n-well junctions of the chain
@@ -131,7 +134,9 @@ built yet because only the chain cell ``psd_chain`` exists so far.
        a rail 150 mV below the top of the amplifier output and W/L 0.36, the
        same core stayed within 0.77 % r.m.s. and 2.06 % peak (ss 0 C and
        tt 27 C at 10 nA, tt, ff and ss 85 C at 1 nA).
-     - As O1. Not built yet.
+     - As O1. The floor rule counts the drain junction, and the hand check
+       ``test_mc_floor_against_zero_drive_at_ff_hot`` holds the sized Mc to
+       its simulated current at zero drive.
    * - B2
      - The 0.35 % share of the conveyor amplifiers needs input devices of at
        least 505 um2 (pMOS) or 1588 um2 (nMOS). These inject 14 to 50 pA
@@ -143,8 +148,10 @@ built yet because only the chain cell ``psd_chain`` exists so far.
        injection, and alpha is lowered from 8 to 6. The end sinks of L2 are
        larger than the injection, which then acts as a common gain term.
        Budget shares move to the low-impedance devices (the plan, Sizing).
-     - Planned: sizing test of the injection limit, and ``position`` rows at
-       1 nA, ff, 85 C. Not built yet.
+     - Sizing test ``test_review_b2_injection_within_limit`` (6.5 pA at
+       ff, 85 C in the sizing report, against a third of the smallest end
+       current). Planned: ``position`` rows at 1 nA, ff, 85 C. Not built
+       yet.
    * - B3
      - The budget left out the chain (0.48 % sigma at 27 C and 0.53 % at
        0 C over 200 samples, W = 1 um, L = 2 um), which gave 2.23 % at three
@@ -153,8 +160,10 @@ built yet because only the chain cell ``psd_chain`` exists so far.
      - serious
      - A chain line is added (W = 2 um, L = 4 um gave 0.27 % sigma in the
        same run), and the design target becomes 1.5 % at three sigma.
-     - Planned: sizing test of the offset budget against a 40-sample run at
-       one point, and the ``offset`` row. Not built yet.
+     - Sizing test ``test_review_o2_b3_offset_budget_includes_the_chain``,
+       and the hand check ``test_pelgrom_pair_against_forty_samples`` (one
+       pair, 40 fixed-seed mismatch samples against Pelgrom's law). Planned:
+       the ``offset`` row. Not built yet.
    * - B4
      - CI could not end within 60 minutes. Every offset sample ran the whole
        21-point sweep, about 1200 runs with the halved-width fault, at 6 to
@@ -184,7 +193,8 @@ built yet because only the chain cell ``psd_chain`` exists so far.
        range of the models (the plan, Hazards that set the sizes). Longer
        devices are series stacks.
      - Layout test that the MOS primitive refuses a finger wider or longer
-       than 10 um and accepts exactly 10 um.
+       than 10 um and accepts exactly 10 um, and the sizing test
+       ``test_every_finger_within_the_model_range``.
    * - Current and area
      - No fault. The core current was estimated at 0.7 to 1 uA against the
        specification's 2 uA, and the area at 8000 to 9500 um2 of gate area
@@ -194,12 +204,68 @@ built yet because only the chain cell ``psd_chain`` exists so far.
      - Planned: ``core_current`` and ``area`` rows on the whole sensor. Not
        built yet.
 
-Note that ``psd_chain`` as built uses W = 2 um and L = 4 um (8 um2 per device),
-which gave 0.27 % sigma in B3, while the chain line of the offset budget is
-0.18 % and asks for about 16 um2 (O2, and the plan, Sizing). This is left for
-the sizing engine to resolve.
+The first chain was drawn at W = 2 um and L = 4 um (8 um2 per device), which
+gave 0.27 % sigma in B3 against the chain line of 0.18 %. The sizing engine
+now sets the chain from that line and the replica's weak inversion.
 
 Second review
 -------------
 
-The cases of the second review are entered below as they are worked.
+A second review of the plan found three cases by reading alone. Each was run
+in the shortest study that shows it, at tt and 27 C with ideal conveyors
+(the second review studies, in ``studies/second_review``). All three hold,
+and each concerns a part that is not built yet, so its rule is entered here
+for that part and the rows that will cover it stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part, or fix
+     - Test or run
+   * - S1
+     - The vg tracking loop is positive feedback. With 1 pF on every node
+       and 1 nA on node 10, the return ratio crosses the positive real axis
+       at 1.08 (3.2 kHz) and the loop oscillates. It is worse than filed:
+       bare nodes of 50 fF also give 1.26, and the loop latches. About
+       12.9 pF on vg (1 pF nodes) or 1.8 pF (50 fF nodes) makes it stable.
+     - serious
+     - The bias cell must give the vg path a dominant lag sized for the
+       largest photodiode capacitance, stated per input in the
+       specification, and every transient bench must carry that
+       capacitance. The ``step`` bench must also compare the final value of
+       each window with the operating point, because a peak-to-peak figure
+       alone passes a latched sensor (0.05 % in the study).
+     - Study ``vg_loop_gain.sp`` and ``vg_loop_step.sp``. Planned: ``step``
+       bench with photodiode capacitance, ``settled`` row. Not built yet
+       (pending ``psd:spec:settled``).
+   * - S2
+     - A fixed end sink Is adds 2 Is to I1 + I2 in the normalizer. With
+       Is = 60 pA the output at node 20 is 89.3 nA at 1 nA and 98.8 nA at
+       10 nA, an error of 5.4 % of 2 Ib at peak that ``nl_rms``, ``nl_peak``
+       and ``offset`` all cancel.
+     - serious
+     - The net current that the sink leaves on an end node must stay within
+       about 15 pA at every corner. The sizing engine checks this for a
+       zero-drive pMOS sink and finds that such a sink does not track the
+       junction and gate leakage of the end node (short by 0.9 to 43 pA at six
+       of seven corners), so the conveyor needs another way to hold an idle
+       end, for example a sinking output device on a rail above ground.
+     - Study ``end_sink_gain.py``. Sizing checks ``sink over leakage and
+       idle Mc`` (listed miss ``test_sink_covers_the_leakage_at_every_corner``).
+       Not built yet (pending ``psd:spec:nl_rms`` and ``psd:spec:nl_peak``).
+   * - S3
+     - The sensor gives a current into a held 0.6 V, while the SAR ADC
+       samples a voltage. No current-to-voltage stage, input range or full
+       scale is stated, so half an LSB is anywhere from 0.78 mV (0.4 V full
+       scale) to 2.34 mV (1.2 V).
+     - serious
+     - The ADC part must begin with a current-to-voltage stage that holds
+       ``iout`` near 0.6 V, and must state its swing and the ADC full scale.
+       The comparator offset and the unit capacitor are then sized from
+       that LSB, and the sensor is benched with that load.
+     - No run needed (the plan states neither). Not built yet (pending
+       ``sar.comparator`` and ``sar.unit_cap``).

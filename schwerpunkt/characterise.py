@@ -50,7 +50,7 @@ def read_corners(limits: Path) -> list:
     try:
         table = tomllib.loads(Path(limits).read_text())
         corners = [Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                          temp=float(entry["temp"])) for entry in table["corner"]]
+                          temp=float(entry["temp"])) for entry in table.get("corner", [])]
     except FileNotFoundError:
         raise CharacteriseError(f"limits file {limits} is missing") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:

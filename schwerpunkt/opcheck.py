@@ -57,9 +57,9 @@ def device_lines(device: SizedDevice, drain: str, gate: str, source: str, bulk: 
             for index in range(device.series)]
 
 
-def device_deck(device: SizedDevice, vdd: float) -> str:
+def device_deck(device: SizedDevice, vdd: float, process: str = "tt", temp: float = 27.0) -> str:
     """Gate held at the predicted VGS and one step above it, drain in saturation."""
-    lines = [f"* operating point of {device.name}", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+    lines = [f"* operating point of {device.name}", f".lib cornerMOSlv.lib mos_{process}", f".temp {temp:g}",
              f"Vdd vdd 0 {vdd}"]
     if device.model == NMOS:
         lines += [f"Vd d 0 {DRAIN_VOLTAGE}", f"Vdrive g 0 {device.vgs:.6g}"]

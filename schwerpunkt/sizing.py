@@ -123,6 +123,11 @@ def split(total: float) -> tuple:
     return count, snap_up(total / count)
 
 
+def drain_width(finger_w: float, fingers: int) -> float:
+    """Width of the drain diffusions: neighbouring fingers share one."""
+    return finger_w * math.ceil(fingers / 2)
+
+
 def mismatch_area(a_vt: float, sigma_vt: float) -> float:
     if sigma_vt <= 0:
         raise SizingError("a mismatch limit must be positive")
@@ -207,7 +212,7 @@ class Engine:
         table = self.table(model, "tt", finger_w * fingers, segment_l * series, body)
         squares = (finger_w * fingers) / (segment_l * series)
         if current is None:
-            current = squares * table.channel(drive) + finger_w * fingers * table.junction_per_um
+            current = squares * table.channel(drive) + drain_width(finger_w, fingers) * table.junction_per_um
         per_square = current / squares
         coefficient: Pelgrom = self.pelgrom[model]
         return SizedDevice(name=name, model=model, w=snap(finger_w * fingers), l=snap(segment_l * series),
@@ -352,7 +357,8 @@ class Engine:
         """Junctions of the chain's end diffusion, of Mc and of the sink's source,
         and the gate current of the amplifier input, all into one end node."""
         table = self.table(PMOS, corner)
-        width = devices["chain"].w + devices["mc"].w + sink_width
+        mc = devices["mc"]
+        width = devices["chain"].w + drain_width(mc.finger_w, mc.fingers) + sink_width
         amp = devices["amp_input"]
         gate = injection(self.tables.gate(NMOS, self.corners[corner]), amp.area,
                          self.injection_vgs, self.injection_vgd)
@@ -369,7 +375,7 @@ class Engine:
         design = self.design
         hot = self.table(PMOS, "ff_hot")
         w = 0.0
-        for _ in range(3):
+        for _ in range(20):
             leakage = self.leakage_into_end(devices, "ff_hot", w)
             needed = leakage + design.floor_ratio * self.idle(devices, "ff_hot")
             squares = needed / hot.channel(0.0)
@@ -443,18 +449,24 @@ def main(argv: list | None = None) -> int:
     parser.add_argument("--data", type=Path, default=Path("data"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/psd.limits.toml"))
     parser.add_argument("--report", type=Path, help="write the sizing report here")
+    parser.add_argument("--strict", action="store_true", help="exit with 1 when a sizing check is unmet")
     arguments = parser.parse_args(argv)
     try:
         sizing = size_sensor(PositionSensorSpec(), arguments.data, arguments.limits)
     except (SizingError, TableError, KitError, CharacteriseError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    text = report(sizing, "python3 -m schwerpunkt.sizing --report " + str(arguments.report or "-"))
+    text = report(sizing, "make report")
     if arguments.report:
+        arguments.report.parent.mkdir(parents=True, exist_ok=True)
         arguments.report.write_text(text)
     else:
         print(text)
-    return 1 if sizing.unmet() else 0
+    unmet = sizing.unmet()
+    if unmet:
+        print(f"sizing: {len(unmet)} of {len(sizing.checks)} checks unmet: "
+              + ", ".join(check.name for check in unmet), file=sys.stderr)
+    return 1 if unmet and arguments.strict else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,64 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from schwerpunkt.characterise import read_corners, run_deck
+from schwerpunkt.kit import NMOS, PMOS, kit_root, load_pelgrom
+from schwerpunkt.opcheck import device_deck
+from schwerpunkt.sizing import Engine, drain_width, size_sensor
+from schwerpunkt.spec import PositionSensorSpec
+from schwerpunkt.tables import Tables
+
+LIMITS = Path("signoff/psd.limits.toml")
+SEED = 20261222
+PAIRS = 40
+
+
+def test_weak_inversion_gm_over_id_against_n_ut(kit):
+    # n by hand from the current ratio over 60 mV deep in weak inversion, 1/(n UT) against the table's peak
+    engine = Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
+    table = engine.table(NMOS, "tt", 10.0, 10.0)
+    low, high = table.channel(0.05), table.channel(0.11)
+    n = 0.06 / (table.ut * math.log(high / low))
+    assert 1.1 < n < 1.4
+    assert table.peak_gm_over_id == pytest.approx(1 / (n * table.ut), rel=0.10)
+
+
+def test_pelgrom_pair_against_forty_samples(tmp_path, kit):
+    # 40 pairs of diode-connected W = L = 2 um nMOS at 100 nA, mismatch models, one fixed seed
+    lines = [f"* {PAIRS} mismatched pairs", ".lib cornerMOSlv.lib mos_tt_mismatch", ".temp 27"]
+    for index in range(PAIRS):
+        for side in "ab":
+            lines += [f"I{side}{index} 0 {side}{index} 100n",
+                      f"X{side}{index} {side}{index} {side}{index} 0 0 {NMOS} w=2u l=2u ng=1"]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let d{index} = v(a{index})-v(b{index})" for index in range(PAIRS)]
+    lines += ["setplot new", f"let index = vector({PAIRS})", "let difference = index * 0"]
+    lines += [f"let difference[{index}] = op1.d{index}" for index in range(PAIRS)]
+    lines += ["wrdata result.txt difference", "quit", ".endc", ".end"]
+    folder = tmp_path / "pairs"
+    folder.mkdir()
+    shutil.copy(kit_root("ihp-sg13g2") / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write(f"set rndseed={SEED}\n")
+    data = run_deck("\n".join(lines) + "\n", folder, kit_root("ihp-sg13g2"), columns=2, least_rows=PAIRS)
+    measured = float(np.std(data[:, 1], ddof=1))
+    predicted = math.sqrt(2) * load_pelgrom(kit)[NMOS].a_vt / math.sqrt(2.0 * 2.0)
+    # 40 samples give sigma within about 11 % (one sigma), so a factor of 2 falls well outside
+    assert 0.7 < measured / predicted < 1.43
+
+
+def test_mc_floor_against_zero_drive_at_ff_hot(tmp_path, kit):
+    sizing = size_sensor(PositionSensorSpec())
+    mc = sizing.devices["mc"]
+    engine = Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
+    table = engine.table(PMOS, "ff_hot", mc.w, mc.l)
+    predicted = (mc.w / mc.l) * table.channel(0.0) + drain_width(mc.finger_w, mc.fingers) * table.junction_per_um
+    probe = type(mc)(**{**mc.__dict__, "vgs": 0.0})
+    deck = device_deck(probe, 1.2, process="ff", temp=85)
+    data = run_deck(deck, tmp_path / "floor", kit_root("ihp-sg13g2"), columns=2, least_rows=2)
+    simulated = float(data[0, 1])
+    assert simulated == pytest.approx(predicted, rel=0.30)
