@@ -26,6 +26,13 @@ a change, and they gate nothing until the part that they test is mended.
        smallest end current (17.5 pA). It is drawn evenly from the chain
        nodes, so it acts as a gain error at 1 nA.
      - The chain size (a wider device lowers its VSG) or the bias of vg
+   * - ``tests/test_hand_checks.py::test_amplifier_injection_against_simulation``
+     - The sizing estimates the gate current of the amplifier input from a
+       table taken with source and drain tied, half of the area at VGS and
+       half at VGD. For the sized input device at ff and 85 C it gives
+       6.5 pA where ngspice gives 1.7 pA in the real bias. The estimate
+       errs on the safe side, but it misses the hand-check tolerance.
+     - The gate table (a second drain voltage) or the estimate
    * - The ``step`` bench behind the ``settled`` row (not written yet)
      - A study of the vg loop shows that the peak-to-peak figure alone reads
        0.05 % on a sensor whose loop has latched, so the row can pass a dead

@@ -62,3 +62,24 @@ def test_mc_floor_against_zero_drive_at_ff_hot(tmp_path, kit):
     data = run_deck(deck, tmp_path / "floor", kit_root("ihp-sg13g2"), columns=2, least_rows=2)
     simulated = float(data[0, 1])
     assert simulated == pytest.approx(predicted, rel=0.30)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the sizing's injection estimate reads about 3.8 times the "
+                                       "simulated gate current at ff, 85 C")
+def test_amplifier_injection_against_simulation(tmp_path, kit):
+    # the sized input device at ff, 85 C with its gate on the end node at vx,
+    # its source and drain where the sizing puts them, gate current simulated
+    engine = Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
+    sizing = engine.size()
+    amp = sizing.devices["amp_input"]
+    predicted = next(check.value for check in sizing.checks if check.name == "amplifier injection at ff_hot")
+    vx = engine.design.vx
+    source, drain = vx - engine.injection_vgs, vx - engine.injection_vgd
+    lines = ["* gate current of the amplifier input", ".lib cornerMOSlv.lib mos_ff", ".temp 85",
+             f"Vs s 0 {source:.6g}", f"Vd d 0 {drain:.6g}", f"Vg g 0 {vx}",
+             f"Xin d g s 0 {amp.model} w={amp.finger_w * amp.fingers:.6g}u l={amp.l:.6g}u ng={amp.fingers}",
+             ".control", "set num_threads=1", "op", "setplot new", "let index = vector(2)",
+             "let current = index * 0 + abs(op1.i(Vg))", "wrdata result.txt current", "quit", ".endc", ".end"]
+    data = run_deck("\n".join(lines) + "\n", tmp_path / "injection", kit_root("ihp-sg13g2"), columns=2,
+                    least_rows=2)
+    assert float(data[0, 1]) == pytest.approx(predicted, rel=0.5)
