@@ -4,9 +4,9 @@ Design review
 Before any design work, the plan was given to reviewers who had no part in it
 and had only the requirements and the plan. They worked concrete cases through
 it with the kit's models and reported only the faults that a failing case
-showed (the design review of the plan). The plan was then fixed, and the table keeps
-one row per finding with the test or run that covers it, most of which are not
-built yet because only the chain cell ``psd_chain`` exists so far.
+showed (the design review of the plan). The plan was then fixed, and the
+table keeps one row per finding with the test or run that covers it. Where
+that test belongs to a part that is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ from pathlib import Path
 from .characterise import CharacteriseError, read_corners, thermal_voltage
 from .kit import NMOS, PMOS, KitError, Pelgrom, load_kit, load_pelgrom
 from .layout.primitives import MAX_FINGER_UM
-from .spec import DeviceSize, PositionSensorSpec
+from .spec import PositionSensorSpec
 from .tables import TableError, Tables
 
 GRID_UM = 0.005

@@ -18,7 +18,7 @@ PAIRS = 40
 
 
 def test_weak_inversion_gm_over_id_against_n_ut(kit):
-    # n by hand from the current ratio over 60 mV deep in weak inversion, 1/(n UT) against the table's peak
+    # n from the current ratio over 60 mV deep in weak inversion, then 1/(n UT) against the peak of the table
     engine = Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
     table = engine.table(NMOS, "tt", 10.0, 10.0)
     low, high = table.channel(0.05), table.channel(0.11)

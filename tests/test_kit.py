@@ -1,6 +1,6 @@
 import pytest
 
-from schwerpunkt.kit import KitError, kit_root, load_kit, read_layers, read_rules
+from schwerpunkt.kit import KitError, kit_root, read_layers, read_rules
 
 
 def test_rules_come_from_the_kit(kit):
