@@ -13,7 +13,7 @@ Tables
 ------
 
 Each table is one device size at one corner of the specification, swept in
-saturation (|VDS| = 0.6 V) from 0.4 V below the source to the supply. It
+saturation (VDS of 0.6 V in magnitude) from 0.4 V below the source to the supply. It
 gives the current per square and gm/ID against the gate drive. The low end
 of the sweep shows only the drain junction, which gives the junction leakage
 per um of width. The sizes are W of 1 and 10 um against L of 2, 5, 10, 30 and
