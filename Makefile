@@ -6,10 +6,9 @@ WORKERS ?= $(shell nproc)
 
 all: build
 
-# netlists, layout and LEF, a fresh characterisation and the sizing report
+# netlists, layout and LEF, and the sizing report
 build:
 	$(PYTHON) -m schwerpunkt --out $(BUILD)
-	$(PYTHON) -m schwerpunkt.characterise --out $(BUILD)/data --workers $(WORKERS) > /dev/null
 	$(PYTHON) -m schwerpunkt.sizing --report $(BUILD)/doc/sizing_report.rst
 
 # refresh the committed views after a change to the generator

@@ -1,4 +1,6 @@
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -80,3 +82,20 @@ def test_long_family_is_a_series_stack():
     deck = iv_deck(family, Corner("tt", "tt", 1.2, 27))
     assert sum(line.startswith("Xdut") for line in deck.splitlines()) == 10
     assert math.isclose(family.squares, 0.01)
+
+
+def test_committed_tables_match_a_fresh_characterisation(tmp_path):
+    # the last digits of ngspice results may differ between machines, so the
+    # committed tables are held to a fresh run within a tolerance, not bit for bit
+    written = characterise.characterise(tmp_path / "data", Path("signoff/psd.limits.toml"), workers=os.cpu_count(),
+                                        run_root=tmp_path / "runs")
+    assert len(written) == len(list(Path("data").glob("*.csv")))
+    for path in written:
+        if path.name == "summary.csv":
+            continue
+        fresh = np.loadtxt(path, delimiter=",", skiprows=2)
+        committed = np.loadtxt(Path("data") / path.name, delimiter=",", skiprows=2)
+        assert fresh.shape == committed.shape, path.name
+        assert np.allclose(fresh[:, 1], committed[:, 1], rtol=1e-3, atol=1e-17), path.name
+        if fresh.shape[1] > 2:
+            assert np.allclose(fresh[:, 2], committed[:, 2], rtol=1e-2, atol=0.05), path.name

@@ -25,7 +25,7 @@ Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`, ngspice, and Py
 | `make report` | Writes the sizing report `doc/sizing_report.rst` |
 | `make opcheck` | Compares the sizing with ngspice operating points; a miss fails |
 
-The committed views, tables and report are held equal to a fresh build at sign-off. Cases that fail today are listed in `doc/misses.rst`.
+The committed views and the sizing report are held equal to a fresh build at sign-off, and a test holds the tables in `data/` to a fresh characterisation within 0.1 %. Cases that fail today are listed in `doc/misses.rst`.
 
 ## Sign-off
 
