@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +28,8 @@ def test_weak_inversion_gm_over_id_against_n_ut(kit):
 
 def test_pelgrom_pair_against_forty_samples(tmp_path, kit):
     # 40 pairs of diode-connected W = L = 2 um nMOS at 100 nA, mismatch models, one fixed seed
-    lines = [f"* {PAIRS} mismatched pairs", ".lib cornerMOSlv.lib mos_tt_mismatch", ".temp 27"]
+    lines = [f"* {PAIRS} mismatched pairs", f".options seed={SEED}", ".lib cornerMOSlv.lib mos_tt_mismatch",
+             ".temp 27"]
     for index in range(PAIRS):
         for side in "ab":
             lines += [f"I{side}{index} 0 {side}{index} 100n",
@@ -39,12 +39,8 @@ def test_pelgrom_pair_against_forty_samples(tmp_path, kit):
     lines += ["setplot new", f"let index = vector({PAIRS})", "let difference = index * 0"]
     lines += [f"let difference[{index}] = op1.d{index}" for index in range(PAIRS)]
     lines += ["wrdata result.txt difference", "quit", ".endc", ".end"]
-    folder = tmp_path / "pairs"
-    folder.mkdir()
-    shutil.copy(kit_root("ihp-sg13g2") / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as init:
-        init.write(f"set rndseed={SEED}\n")
-    data = run_deck("\n".join(lines) + "\n", folder, kit_root("ihp-sg13g2"), columns=2, least_rows=PAIRS)
+    data = run_deck("\n".join(lines) + "\n", tmp_path / "pairs", kit_root("ihp-sg13g2"), columns=2,
+                    least_rows=PAIRS)
     measured = float(np.std(data[:, 1], ddof=1))
     predicted = math.sqrt(2) * load_pelgrom(kit)[NMOS].a_vt / math.sqrt(2.0 * 2.0)
     # 40 samples give sigma within about 11 % (one sigma), so a factor of 2 falls well outside
@@ -83,3 +79,15 @@ def test_amplifier_injection_against_simulation(tmp_path, kit):
     data = run_deck("\n".join(lines) + "\n", tmp_path / "injection", kit_root("ihp-sg13g2"), columns=2,
                     least_rows=2)
     assert float(data[0, 1]) == pytest.approx(predicted, rel=0.5)
+
+
+def test_mismatch_samples_repeat_with_the_seed(tmp_path):
+    def deck(seed):
+        return "\n".join(["* seed probe", f".options seed={seed}", ".lib cornerMOSlv.lib mos_tt_mismatch",
+                          "I1 0 a 100n", f"X1 a a 0 0 {NMOS} w=2u l=2u ng=1", ".control", "set num_threads=1",
+                          "op", "setplot new", "let index = vector(2)", "let value = index * 0 + op1.v(a)",
+                          "wrdata result.txt value", "quit", ".endc", ".end"]) + "\n"
+
+    runs = [run_deck(deck(seed), tmp_path / f"run{index}", kit_root("ihp-sg13g2"), least_rows=2)[0, 1]
+            for index, seed in enumerate((SEED, SEED, SEED + 1))]
+    assert runs[0] == runs[1] != runs[2]
