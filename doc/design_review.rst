@@ -89,8 +89,10 @@ that test belongs to a part that is not built yet, the row says so.
        diffusion on the chain and end nodes counted. A matched sink on each
        end node keeps both conveyors in regulation at the end positions, and
        its mismatch is a line of the offset budget.
-     - Planned: sizing test of the leakage sum, and ``position`` rows at
-       1 nA, ff, 85 C. Not built yet.
+     - Sizing checks ``sink over leakage and idle Mc`` at every corner,
+       which sum the junctions and gate current on an end node. They fail
+       at six corners for a zero-drive sink (listed miss, second review
+       S2). Planned: ``position`` rows at 1 nA, ff, 85 C. Not built yet.
    * - L3
      - ngspice returned non-solutions without an error. At ss, 0 C a
        transient-op fallback put the chain at 1.49 V with 2.5 mA from the
