@@ -170,7 +170,7 @@ def read_result(path: Path, columns: int = 2, least_rows: int = 10) -> np.ndarra
 
 def slope_factor(drive: np.ndarray, current: np.ndarray, temp_c: float) -> float:
     """n from the steepest gm/ID where the channel current is well above the junction floor."""
-    floor = current[0]
+    floor = current.min()
     gm_over_id = np.gradient(current, drive) / current
     usable = current > 100 * floor
     if usable.sum() < 3:

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import END_BODY, CharacteriseError, read_corners, run_deck
+from .characterise import END_BODY, END_VOLTAGE, CharacteriseError, read_corners, run_deck
 from .circuits.chain import CELL as CHAIN
 from .kit import NMOS, KitError, kit_root
 from .sizing import SizedDevice, Sizing, SizingError, size_sensor
@@ -125,7 +125,7 @@ def compare_chain(spec: PositionSensorSpec, first: float, last: float, gate_curr
 
 
 def opcheck(spec: PositionSensorSpec, sizing: Sizing, netlist: Path, workers: int, runs: Path,
-            vx: float = 0.7) -> list:
+            vx: float = END_VOLTAGE) -> list:
     root = kit_root(spec.kit)
     devices = list(sizing.devices.values())
 

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterise import CharacteriseError, read_corners, thermal_voltage
+from .characterise import END_VOLTAGE, CharacteriseError, read_corners, thermal_voltage
 from .kit import NMOS, PMOS, KitError, Pelgrom, load_kit, load_pelgrom
 from .layout.primitives import MAX_FINGER_UM
 from .spec import PositionSensorSpec
@@ -46,7 +46,7 @@ class Budget:
 class Design:
     """Choices of the design that the rules start from."""
 
-    vx: float = 0.7
+    vx: float = END_VOLTAGE
     vmc_drop: float = 0.2
     weak_fraction: float = 0.85
     floor_ratio: float = 3.0
@@ -201,6 +201,13 @@ class Engine:
         return pick_worst(values, largest=False)[1]
 
     @property
+    def chain_split(self) -> float:
+        """Offset of the split input per unit of sigma(VT) / U from the chain's own
+        devices: sqrt(N - 2) / (2 (N - 1)) for N nodes, sqrt(18) / 38 for 20."""
+        nodes = self.spec.nodes
+        return math.sqrt(nodes - 2) / (2 * (nodes - 1))
+
+    @property
     def smallest_end_current(self) -> float:
         return self.spec.input_min / self.spec.chain_devices
 
@@ -237,7 +244,7 @@ class Engine:
         devices = {}
 
         # chain and replica: mismatch sets the area, the replica's weak inversion the W/L
-        chain_sigma = self.share("chain") / 100 * 38 * self.u_cold / math.sqrt(18)
+        chain_sigma = self.share("chain") / 100 * self.u_cold / self.chain_split
         chain_area = mismatch_area(self.pelgrom[PMOS].a_vt, chain_sigma)
         chain_squares = inversion_squares(self.table(PMOS, "ss_cold", LONG, CHAIN_LENGTH, True), dev_current,
                                           design.weak_fraction)
@@ -285,7 +292,8 @@ class Engine:
         devices["bias"] = self.strong("bias", NMOS, spec.iref, self.mirror_area(NMOS, self.share("mirror")))
 
         # conveyor amplifier: input pair near zero VGS, loads in strong inversion
-        conveyor_sigma = self.share("amplifier") / 100 * 19 * thermal_voltage(0.0) / (spec.alpha * SQRT2)
+        conveyor_sigma = (self.share("amplifier") / 100 * spec.chain_devices * thermal_voltage(0.0) /
+                          (spec.alpha * SQRT2))
         input_sigma = conveyor_sigma * math.sqrt(1 - design.load_share) / SQRT2
         input_area = mismatch_area(self.pelgrom[NMOS].a_vt, input_sigma)
         w, l = shape(input_area, design.amplifier_squares)
@@ -403,8 +411,8 @@ class Engine:
         sink = devices["sink"]
         sink_hot = (sink.w / sink.l) * hot.channel(0.0)
         values = {
-            "amplifier": 100 * spec.alpha / 19 * SQRT2 * conveyor / thermal_voltage(0.0),
-            "chain": 100 * math.sqrt(18) / 38 * devices["chain"].sigma_vt / u,
+            "amplifier": 100 * spec.alpha / spec.chain_devices * SQRT2 * conveyor / thermal_voltage(0.0),
+            "chain": 100 * self.chain_split * devices["chain"].sigma_vt / u,
             "mc": 100 * SQRT2 * devices["mc"].sigma_vt / (4 * u),
             "translinear": 100 * SQRT2 * devices["translinear"].sigma_vt / (4 * u),
             "mirror": 100 * SQRT2 / 4 * spread,

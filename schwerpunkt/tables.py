@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import FAMILIES, HEADER, Family, thermal_voltage
+from .characterise import FAMILIES, HEADER, Family, slope_factor, thermal_voltage
 
 
 class TableError(RuntimeError):
@@ -69,13 +69,12 @@ class DeviceTable:
         return slice(start, None)
 
     @property
-    def peak_gm_over_id(self) -> float:
-        usable = self.current > 100 * self.current.min()
-        return float(self.gm_over_id[usable].max())
+    def slope(self) -> float:
+        return slope_factor(self.drive, self.current, self.temp)
 
     @property
-    def slope(self) -> float:
-        return 1.0 / (self.ut * self.peak_gm_over_id)
+    def peak_gm_over_id(self) -> float:
+        return 1.0 / (self.ut * self.slope)
 
     def channel(self, drive: float) -> float:
         """Channel current per square; below zero drive it is extrapolated from

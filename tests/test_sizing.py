@@ -167,3 +167,12 @@ def test_sink_covers_the_leakage_at_every_corner(sizing):
                                        "third of the smallest end current at five corners")
 def test_chain_gate_current_within_limit(sizing):
     assert all(check.met for check in sizing.checks if check.name.startswith("chain gate current"))
+
+
+def test_chain_split_follows_the_node_count(kit):
+    def split_for(nodes):
+        return Engine(PositionSensorSpec(nodes=nodes), Tables(Path("data")), load_pelgrom(kit),
+                      read_corners(LIMITS)).chain_split
+
+    assert split_for(20) == pytest.approx(18 ** 0.5 / 38)
+    assert split_for(5) == pytest.approx(3 ** 0.5 / 8)
