@@ -1,0 +1,5 @@
+import sys
+
+from .sensor import main
+
+sys.exit(main())

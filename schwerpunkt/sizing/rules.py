@@ -1,0 +1,245 @@
+"""Sizing rules shared by every block, and the context that the blocks size in."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from ..characterise import END_VOLTAGE, thermal_voltage
+from ..kit import NMOS, PMOS, Pelgrom
+from ..layout.primitives import MAX_FINGER_UM
+from ..spec import PositionSensorSpec
+from ..tables import Tables
+
+GRID_UM = 0.005
+LONG = 10.0
+SQRT2 = math.sqrt(2.0)
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Budget:
+    """Sigma of each offset contributor, in percent of the output span."""
+
+    amplifier: float = 0.38
+    chain: float = 0.18
+    mc: float = 0.18
+    translinear: float = 0.13
+    mirror: float = 0.12
+    sink: float = 0.10
+    target_3sigma: float = 1.5
+
+    def total(self) -> float:
+        return math.sqrt(sum(value ** 2 for value in (self.amplifier, self.chain, self.mc, self.translinear,
+                                                      self.mirror, self.sink)))
+
+
+@dataclass(frozen=True)
+class Design:
+    """Choices of the design that the rules start from."""
+
+    vx: float = END_VOLTAGE
+    vmc_drop: float = 0.2
+    weak_fraction: float = 0.85
+    floor_ratio: float = 3.0
+    tail_saturation_ut: float = 4.0
+    amplifier_tail: float = 200e-9
+    strong_gm_over_id: float = 8.0
+    load_share: float = 0.25
+    amplifier_squares: float = 40.0
+    budget: Budget = field(default_factory=Budget)
+
+
+@dataclass(frozen=True)
+class SizedDevice:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+    series: int
+    current: float
+    gm_over_id: float
+    vgs: float
+    sigma_vt: float
+    rule: str
+    body: bool = False
+    fixed_drive: bool = False
+
+    @property
+    def finger_w(self) -> float:
+        return self.w / self.fingers
+
+    @property
+    def segment_l(self) -> float:
+        return self.l / self.series
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l
+
+
+@dataclass(frozen=True)
+class Check:
+    name: str
+    value: float
+    limit: float
+    unit: str
+    kind: str
+
+    @property
+    def met(self) -> bool:
+        return self.value <= self.limit if self.kind == "max" else self.value >= self.limit
+
+
+# rules, each a small function of the tables
+
+def snap(value: float) -> float:
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
+def snap_up(value: float) -> float:
+    return round(math.ceil(value / GRID_UM - 1e-6) * GRID_UM, 6)
+
+
+def split(total: float) -> tuple:
+    """Number of pieces of at most 10 um, and the piece size, rounded up to the grid."""
+    count = max(1, math.ceil(total / MAX_FINGER_UM - 1e-9))
+    return count, snap_up(total / count)
+
+
+def drain_width(finger_w: float, fingers: int) -> float:
+    """Width of the drain diffusions: neighbouring fingers share one."""
+    return finger_w * math.ceil(fingers / 2)
+
+
+def mismatch_area(a_vt: float, sigma_vt: float) -> float:
+    if sigma_vt <= 0:
+        raise SizingError("a mismatch limit must be positive")
+    return (a_vt / sigma_vt) ** 2
+
+
+def inversion_squares(table, current: float, fraction: float) -> float:
+    """Least W/L that keeps gm/ID at the largest current within the fraction of its peak."""
+    return current / table.weak_limit(fraction)
+
+
+def floor_squares(table, drive: float, smallest: float, ratio: float) -> float:
+    """Greatest W/L whose channel current at the idle drive is a ratio below the smallest current."""
+    return smallest / ratio / table.channel(drive)
+
+
+def headroom_ratio(ib: float, smallest_input: float, room: float, slope_ut: float) -> float:
+    """Least W/L of the translinear pair over Mc's: the tail sits nUT ln((Ib/S3)/(Imin/Sc))
+    above the Mc rail, and it must stay within the room left under vdd."""
+    return (ib / smallest_input) * math.exp(-room / slope_ut)
+
+
+def injection(gate_table, area_um2: float, vgs: float, vgd: float) -> float:
+    """Gate current, half of the area at the source voltage, half at the drain voltage."""
+    return area_um2 * 0.5 * (gate_table.current(vgs) + gate_table.current(vgd))
+
+
+def pick_worst(values: dict, largest: bool = True) -> tuple:
+    """The key and value of the largest (or least) value."""
+    if not values:
+        raise SizingError("nothing to pick from")
+    key = (max if largest else min)(values, key=values.get)
+    return key, values[key]
+
+
+def shape(area: float, squares: float) -> tuple:
+    """W and L in um from a gate area and a W/L, rounded up to the grid."""
+    return snap_up(math.sqrt(area * squares)), snap_up(math.sqrt(area / squares))
+
+
+class Context:
+    """Tables, corners and coefficients that every block sizes from, and the
+    checks that the blocks report."""
+
+    def __init__(self, spec: PositionSensorSpec, tables: Tables, pelgrom: dict, corners: list,
+                 design: Design | None = None):
+        self.spec = spec
+        self.tables = tables
+        self.pelgrom = pelgrom
+        self.corners = {corner.name: corner for corner in corners}
+        self.design = design or Design()
+        self.checks = []
+        for name in ("tt", "ss_cold", "ff_hot"):
+            if name not in self.corners:
+                raise SizingError(f"the corners lack {name}")
+
+    def table(self, device: str, corner: str, width: float = LONG, length: float = LONG, body: bool = False):
+        return self.tables.device(device, self.corners[corner], width, length, body)
+
+    def check(self, name: str, value: float, limit: float, unit: str, kind: str = "max") -> None:
+        self.checks.append(Check(name=name, value=value, limit=limit, unit=unit, kind=kind))
+
+    @property
+    def u_cold(self) -> float:
+        """The smallest n UT over the cold corners, where a VT step is worth most."""
+        values = {name: self.table(device, name).slope * thermal_voltage(corner.temp)
+                  for name, corner in self.corners.items() if corner.temp <= 0 for device in (NMOS, PMOS)}
+        return pick_worst(values, largest=False)[1]
+
+    @property
+    def chain_split(self) -> float:
+        """Offset of the split input per unit of sigma(VT) / U from the chain's own
+        devices: sqrt(N - 2) / (2 (N - 1)) for N nodes, sqrt(18) / 38 for 20."""
+        nodes = self.spec.nodes
+        return math.sqrt(nodes - 2) / (2 * (nodes - 1))
+
+    @property
+    def smallest_end_current(self) -> float:
+        return self.spec.input_min / self.spec.chain_devices
+
+    def device(self, name: str, model: str, w: float, l: float, current: float | None, rule: str,
+               drive: float | None = None, body: bool = False) -> SizedDevice:
+        """A device at its current at tt, 27 C, or at a fixed drive when current is None."""
+        fingers, finger_w = split(w)
+        series, segment_l = split(l)
+        table = self.table(model, "tt", finger_w * fingers, segment_l * series, body)
+        squares = (finger_w * fingers) / (segment_l * series)
+        if current is None:
+            current = squares * table.channel(drive) + drain_width(finger_w, fingers) * table.junction_per_um
+        per_square = current / squares
+        coefficient: Pelgrom = self.pelgrom[model]
+        return SizedDevice(name=name, model=model, w=snap(finger_w * fingers), l=snap(segment_l * series),
+                           fingers=fingers, series=series, current=current,
+                           gm_over_id=table.gm_over_id_at(per_square), vgs=table.drive_at(per_square),
+                           sigma_vt=coefficient.a_vt / math.sqrt(finger_w * fingers * segment_l * series),
+                           rule=rule, body=body, fixed_drive=drive is not None)
+
+    def share(self, name: str) -> float:
+        """A contributor's share, scaled so that the whole budget meets the target exactly."""
+        budget = self.design.budget
+        return getattr(budget, name) * budget.target_3sigma / (3 * budget.total())
+
+    def pair_sigma_limit(self, share: float) -> float:
+        """Per-device sigma(VT) of a log pair whose difference moves the output by dVT / (4U)."""
+        return share / 100 * 4 * self.u_cold / SQRT2
+
+    def mirror_area(self, model: str, share: float) -> float:
+        """Area of a mirror device at the design's gm/ID whose error stays within the share."""
+        coefficient = self.pelgrom[model]
+        spread = math.hypot(self.design.strong_gm_over_id * coefficient.a_vt, coefficient.a_beta)
+        return (100 * SQRT2 / 4 * spread / share) ** 2
+
+    def strong(self, name: str, model: str, current: float, area: float) -> SizedDevice:
+        # the table depends on the size it gives, so a few passes settle it
+        w = l = LONG
+        for _ in range(3):
+            table = self.table(model, "tt", w, l)
+            per_square = self.at_gm_over_id(table, self.design.strong_gm_over_id)
+            w, l = shape(area, current / per_square)
+        return self.device(name, model, w, l, current, f"strong inversion at gm/ID {self.design.strong_gm_over_id:g}")
+
+    @staticmethod
+    def at_gm_over_id(table, target: float) -> float:
+        peak = table.peak_gm_over_id
+        if target >= peak:
+            raise SizingError(f"gm/ID of {target} is beyond the peak {peak:.1f} of {table.device}")
+        return table.weak_limit(target / peak)
