@@ -1,0 +1,5 @@
+# chain fixed at the near-square size
+
+[chain]
+w = 4.36
+l = 4.36
