@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import __version__
 from .circuits.chain import CELL as CHAIN, chain_subcircuit
 from .kit import KitError, load_kit
 from .layout.chain import draw_chain
@@ -22,6 +23,10 @@ from .tables import TableError
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "data"
 LIMITS = ROOT / "signoff/psd.limits.toml"
+
+
+class OutputError(Exception):
+    pass
 
 
 def to_origin(canvas: Canvas) -> None:
@@ -54,16 +59,33 @@ def render(spec: PositionSensorSpec, data: Path = DATA) -> dict:
     }
 
 
+def check_out(out: Path) -> None:
+    """Refuse an output folder that cannot be made before the sizing runs."""
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise OutputError(f"output folder {out} is a file")
+    for parent in out.absolute().parents:
+        if parent.exists():
+            if not parent.is_dir():
+                raise OutputError(f"output folder {out} cannot be created, because {parent} is a file")
+            break
+
+
 def build(spec: PositionSensorSpec, out: Path) -> list:
+    check_out(out)
     views = render(spec)
     written = []
     for relative, view in views.items():
         path = Path(out) / relative
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if isinstance(view, Canvas):
-            view.layout.write(str(path))
-        else:
-            path.write_text(view)
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            if isinstance(view, Canvas):
+                view.layout.write(str(path))
+            else:
+                path.write_text(view)
+        except (OSError, RuntimeError) as error:
+            # KLayout reports a failed write as a RuntimeError, not an OSError
+            raise OutputError(f"{path} cannot be written ({error})") from None
         written.append(path)
     return written
 
@@ -72,11 +94,12 @@ def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(prog="schwerpunkt", description="Build the views of a position sensor.")
     parser.add_argument("--spec", type=Path, help="specification in TOML (default: the default sensor)")
     parser.add_argument("--out", type=Path, default=Path("build"), help="output folder (default: build)")
+    parser.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
     arguments = parser.parse_args(argv)
     try:
         spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
         written = build(spec, arguments.out)
-    except (SpecError, KitError, LayoutError, NetlistError, SizingError, TableError) as error:
+    except (SpecError, KitError, LayoutError, NetlistError, OutputError, SizingError, TableError) as error:
         print(f"schwerpunkt: {error}", file=sys.stderr)
         return 1
     for path in written:

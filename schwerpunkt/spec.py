@@ -14,6 +14,13 @@ class SpecError(ValueError):
     pass
 
 
+def middle_node_load(nodes: int) -> float:
+    """Device lengths that a current entering the middle node sees, both sides in parallel."""
+    devices = nodes - 1
+    left = devices // 2
+    return left * (devices - left) / devices
+
+
 def _positive(name: str, value) -> None:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise SpecError(f"{name} must be a positive number, not {value!r}")
@@ -52,6 +59,13 @@ class PositionSensorSpec:
             _positive(name, getattr(self, name))
         if self.input_min >= self.input_max:
             raise SpecError(f"input_min ({self.input_min}) must be below input_max ({self.input_max})")
+
+        # chain length against alpha
+        load = middle_node_load(self.nodes)
+        if self.alpha <= load:
+            raise SpecError(f"alpha ({self.alpha:g}) must exceed {load:.4g} for {self.nodes} nodes, or the chain "
+                            f"cannot pass the whole input at its middle node")
+
         if self.chain is not None and not isinstance(self.chain, DeviceSize):
             raise SpecError(f"chain must be a DeviceSize or left to the sizing, not {self.chain!r}")
 

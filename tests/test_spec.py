@@ -1,9 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from schwerpunkt.build import main
-from schwerpunkt.spec import DeviceSize, PositionSensorSpec, SpecError, load_spec
+from schwerpunkt.spec import DeviceSize, PositionSensorSpec, SpecError, load_spec, middle_node_load
 
 CASES = Path(__file__).parent / "cases"
 
@@ -32,6 +33,26 @@ def test_three_nodes_is_the_least():
     assert PositionSensorSpec(nodes=3).chain_devices == 2
 
 
+@pytest.mark.parametrize("nodes, load", [(3, 0.5), (4, 2 / 3), (20, 90 / 19), (25, 6.0)])
+def test_middle_node_load(nodes, load):
+    assert middle_node_load(nodes) == pytest.approx(load)
+
+
+@pytest.mark.parametrize("nodes, alpha", [(24, 6.0), (25, 6.001), (20, 4.74)])
+def test_chain_just_inside_its_alpha_is_accepted(nodes, alpha):
+    assert PositionSensorSpec(nodes=nodes, alpha=alpha).nodes == nodes
+
+
+@pytest.mark.parametrize("nodes, alpha, message", [
+    (25, 6.0, r"alpha \(6\) must exceed 6 for 25 nodes"),
+    (20, 4.73, r"alpha \(4.73\) must exceed 4.737 for 20 nodes"),
+    (1000, 6.0, r"alpha \(6\) must exceed 249.7 for 1000 nodes"),
+])
+def test_chain_too_long_for_its_alpha_is_refused(nodes, alpha, message):
+    with pytest.raises(SpecError, match=message):
+        PositionSensorSpec(nodes=nodes, alpha=alpha)
+
+
 def test_bad_device_size_is_refused():
     with pytest.raises(SpecError, match="w must be"):
         DeviceSize(w=0.0, l=4.0)
@@ -46,6 +67,7 @@ def test_file_values_reach_the_spec():
     ("spec_zero_nodes.toml", "nodes"),
     ("spec_negative_ib.toml", "ib"),
     ("spec_nokit.toml", "nokit"),
+    ("spec_long_chain.toml", "must exceed"),
     ("spec_garbled.toml", "cannot be read"),
     ("spec_missing.toml", "missing"),
 ])
@@ -60,4 +82,6 @@ def test_good_file_builds(tmp_path):
     out = tmp_path / "build"
     assert main(["--spec", str(CASES / "spec_small.toml"), "--out", str(out)]) == 0
     netlist = (out / "views/psd_chain.spice").read_text()
-    assert netlist.count("sg13_lv_pmos") == 4
+    chain = [line for line in netlist.splitlines() if re.match(r"XM\d+ ", line)]
+    assert len(chain) == 4
+    assert all("sg13_lv_pmos w=1u l=2u" in line for line in chain)

@@ -1,0 +1,2 @@
+nodes = 25
+alpha = 6.0

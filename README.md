@@ -16,16 +16,22 @@ Run the tests:
 
     make test
 
-Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`, ngspice, and Python 3.11 with the packages of `pyproject.toml` (`pip install -e ".[test]"`). A specification other than the default is given in TOML, for example `python3 -m schwerpunkt --spec tests/cases/spec_small.toml --out build/small`.
+Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`, ngspice on the `PATH`, and `python3` (3.11 or newer) with its `venv` module. On first use, and again after a change to `pyproject.toml`, they make a Python environment in `.venv/` and install the project into it with its packages (`pip install -e ".[test]"`), which needs access to the package index. Every target then runs `.venv/bin/python`. An interpreter of your own that already has the packages can be given instead (`make test PYTHON=python3`). Without a usable `PDK_ROOT` the tests stop at once and say so.
+
+The build prints the sizing checks that the design does not meet yet (for example `sizing: 11 of 24 checks unmet: ...`). They are listed in the sizing report and in the list of misses (`doc/misses.rst`), and they do not stop the build.
+
+A specification other than the default is given in TOML, for example `.venv/bin/schwerpunkt --spec tests/cases/spec_small.toml --out build/small`, and `.venv/bin/schwerpunkt --version` prints the version. A specification is refused when its `alpha` does not exceed the load of the chain at its middle node in device lengths (4.74 for 20 nodes, 6 for 25 nodes), because each chain device carries alpha times the input and the chain must pass the whole input there.
 
 | Target | What it does |
 |---|---|
 | `make views` | Copies the fresh netlists and LEF into `views/`, where they are committed |
-| `make data` | Characterises the unit devices again into `data/` |
+| `make data` | Characterises the unit devices again into `data/`, with the ngspice runs in `build/characterise/` |
 | `make report` | Writes the sizing report `doc/sizing_report.rst` |
-| `make opcheck` | Compares the sizing with ngspice operating points; a miss fails |
+| `make opcheck` | Compares the sizing with ngspice operating points, with the runs in `build/opcheck/`, and fails on a miss |
+| `make signoff` | Runs the sign-off below on a fresh build |
+| `make clean` | Removes `build/` |
 
-The committed views and the sizing report are held equal to a fresh build at sign-off, and a test holds the tables in `data/` to a fresh characterisation within 0.1 %. Cases that fail today are listed in `doc/misses.rst`.
+The committed views and the sizing report are held equal to a fresh build at sign-off. A test characterises the unit devices again and holds every table in `data/` except the summary to the fresh one, with the current within 0.1 % plus 1e-17 A (per square for the drain current, per um2 for the gate current) and gm/ID within 1 % plus 0.05 1/V. Cases that fail today are listed in `doc/misses.rst`.
 
 ## Sign-off
 
@@ -33,7 +39,7 @@ Sign-off uses the command `signoff`, which the project needs installed beside ng
 
     signoff run signoff/psd.toml
 
-It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) builds every view from source, runs the tests and `signoff run` whole, and prints that list.
+It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, and prints that list.
 
 ## Layout
 
