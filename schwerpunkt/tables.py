@@ -8,7 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import FAMILIES, HEADER, Family, slope_factor, thermal_voltage
+from .characterise import (FAMILIES, GATE_SPLIT_COLUMNS, HEADER, JUNCTION_COLUMNS, Family, slope_factor,
+                           thermal_voltage)
+
+# diffusion geometry of the kit's MOS subcircuits, in um
+DIFFUSION_END = 0.34
+DIFFUSION_SHARED = 0.38
+FINGER_MIN = 0.15
 
 
 class TableError(RuntimeError):
@@ -33,7 +39,10 @@ def read_csv(path: Path, columns: list) -> np.ndarray:
         rows.append(values)
     if len(rows) < 10:
         raise TableError(f"table {path} holds only {len(rows)} rows")
-    return np.array(rows)
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise TableError(f"table {path}: {columns[0]} does not rise from row to row")
+    return data
 
 
 @dataclass(frozen=True)
@@ -125,6 +134,96 @@ class GateTable:
         return float(np.interp(drive, self.drive, self.current_per_um2))
 
 
+@dataclass(frozen=True)
+class GateSplitTable:
+    """Signed gate current (positive into the gate) in an area part per um2 and
+    an edge part per um of width of one overlap edge, against the gate drive
+    (VGS for nMOS, VSG for pMOS). The bulk sits as in the sensor: the nMOS at
+    ground with its source 0.6 V higher, the pMOS well at its source."""
+
+    device: str
+    corner: str
+    drive: np.ndarray
+    area_per_um2: np.ndarray
+    edge_per_um: np.ndarray
+
+    def _at(self, values: np.ndarray, drive: float) -> float:
+        if not self.drive[0] <= drive <= self.drive[-1]:
+            raise TableError(f"gate drive {drive} V lies outside the {self.device} table at {self.corner} "
+                             f"({self.drive[0]:g} to {self.drive[-1]:g} V)")
+        return float(np.interp(drive, self.drive, values))
+
+    def area(self, drive: float) -> float:
+        return self._at(self.area_per_um2, drive)
+
+    def edge(self, drive: float) -> float:
+        return self._at(self.edge_per_um, drive)
+
+    def current(self, width: float, length: float, source_drive: float, drain_drive: float) -> float:
+        """Gate current in A of one device (W and L in um), with the drive taken at
+        the source and at the drain (VGS and VGD for nMOS, VSG and VDG for pMOS).
+        The channel is taken at the mean of the two drives."""
+        if width <= 0 or length <= 0:
+            raise TableError(f"no gate current for W = {width} um, L = {length} um")
+        channel = (source_drive + drain_drive) / 2
+        return (width * length * self.area(channel) + width * self.edge(source_drive) +
+                width * self.edge(drain_drive))
+
+
+def diffusion_geometry(width: float, fingers: int) -> tuple:
+    """Source and drain area (um2) and perimeter (um), (as, ad, ps, pd), that
+    the kit's subcircuit gives a device of total width W (um) drawn with as = 0.
+    An even finger count puts the drain in the shared inner diffusions."""
+    if width <= 0 or int(fingers) != fingers or fingers < 1:
+        raise TableError(f"no diffusion geometry for W = {width} um with {fingers} fingers")
+    finger = max(width / fingers, FINGER_MIN)
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (DIFFUSION_END + inner * DIFFUSION_SHARED)
+        perimeter = 2 * (finger * (inner + 1) + DIFFUSION_END + inner * DIFFUSION_SHARED)
+        return area, area, perimeter, perimeter
+    inner = (fingers - 2) / 2
+    source_area = finger * (2 * DIFFUSION_END + inner * DIFFUSION_SHARED)
+    drain_area = finger * DIFFUSION_SHARED / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + inner) + 2 * DIFFUSION_END + inner * DIFFUSION_SHARED)
+    drain_perimeter = (finger + DIFFUSION_SHARED) * fingers
+    return source_area, drain_area, source_perimeter, drain_perimeter
+
+
+@dataclass(frozen=True)
+class JunctionTable:
+    """Signed leakage of a p+ diffusion in n-well (positive into the diffusion
+    terminal) against the reverse bias of the well over the diffusion, with the
+    gate at the diffusion voltage. In this kit nearly all of it comes from the
+    edge along the gate, which is W for the source and for the drain whatever
+    the finger count."""
+
+    device: str
+    corner: str
+    reverse: np.ndarray
+    area_per_um2: np.ndarray
+    perimeter_per_um: np.ndarray
+    edge_per_um: np.ndarray
+
+    def current(self, area: float, perimeter: float, edge: float, reverse: float) -> float:
+        """Current in A of one diffusion of area AS (um2), perimeter PS (um) and
+        gate edge (um), at a reverse bias in V (negative is forward)."""
+        if not self.reverse[0] <= reverse <= self.reverse[-1]:
+            raise TableError(f"reverse bias {reverse} V lies outside the {self.device} junction table at "
+                             f"{self.corner} ({self.reverse[0]:g} to {self.reverse[-1]:g} V)")
+        if area < 0 or perimeter < 0 or edge < 0:
+            raise TableError(f"negative junction geometry: AS = {area}, PS = {perimeter}, edge = {edge}")
+        return (area * float(np.interp(reverse, self.reverse, self.area_per_um2)) +
+                perimeter * float(np.interp(reverse, self.reverse, self.perimeter_per_um)) +
+                edge * float(np.interp(reverse, self.reverse, self.edge_per_um)))
+
+    def terminals(self, width: float, fingers: int, source_reverse: float, drain_reverse: float) -> tuple:
+        """Source and drain leakage in A of a device drawn with the kit's geometry."""
+        source_area, drain_area, source_perimeter, drain_perimeter = diffusion_geometry(width, fingers)
+        return (self.current(source_area, source_perimeter, width, source_reverse),
+                self.current(drain_area, drain_perimeter, width, drain_reverse))
+
+
 def nearest(device: str, width: float, length: float, body: bool) -> Family:
     """The characterised size nearest in W and L, each on a log scale."""
     choices = [family for family in FAMILIES if family.device == device and bool(family.body) == body]
@@ -140,6 +239,8 @@ class Tables:
         self.folder = Path(folder)
         self._devices = {}
         self._gates = {}
+        self._gate_splits = {}
+        self._junctions = {}
 
     def device(self, device: str, corner, width: float, length: float, body: bool = False) -> DeviceTable:
         family = nearest(device, width, length, body)
@@ -161,3 +262,23 @@ class Tables:
                                          current_per_um2=data[:, 1])
         return self._gates[key]
 
+    def gate_split(self, device: str, corner) -> GateSplitTable:
+        key = (device, corner.name)
+        if key not in self._gate_splits:
+            data = read_csv(self.folder / f"gate_split_{device}_{corner.name}.csv", GATE_SPLIT_COLUMNS)
+            self._gate_splits[key] = GateSplitTable(device=device, corner=corner.name, drive=data[:, 0],
+                                                    area_per_um2=data[:, 1], edge_per_um=data[:, 2])
+        return self._gate_splits[key]
+
+    def gate_current(self, device: str, corner, width: float, length: float, source_drive: float,
+                     drain_drive: float) -> float:
+        return self.gate_split(device, corner).current(width, length, source_drive, drain_drive)
+
+    def junction(self, device: str, corner) -> JunctionTable:
+        key = (device, corner.name)
+        if key not in self._junctions:
+            data = read_csv(self.folder / f"junction_{device}_{corner.name}.csv", JUNCTION_COLUMNS)
+            self._junctions[key] = JunctionTable(device=device, corner=corner.name, reverse=data[:, 0],
+                                                 area_per_um2=data[:, 1], perimeter_per_um=data[:, 2],
+                                                 edge_per_um=data[:, 3])
+        return self._junctions[key]
