@@ -1,28 +1,35 @@
-"""Operating-point check of the sizing against ngspice at tt, 27 C."""
+"""Operating points of the sized cells in the bias that the sensor gives them."""
 
 from __future__ import annotations
 
 import argparse
 import math
+import re
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .characterise import END_BODY, END_VOLTAGE, CharacteriseError, read_corners, run_deck
-from .circuits.chain import CELL as CHAIN
-from .kit import NMOS, KitError, kit_root
-from .sizing import SizedDevice, Sizing, SizingError, size_sensor
-from .spec import PositionSensorSpec
-from .tables import TableError
+from .characterise import CharacteriseError, read_corners, run_deck
+from .circuits.chain import CELL as CHAIN, chain_subcircuit
+from .circuits.conveyor import CELL as CONVEYOR, conveyor_subcircuit
+from .circuits.normalizer import CELL as NORMALIZER, normalizer_subcircuit
+from .kit import KitError, kit_root
+from .netlist import NetlistError, write_spice
+from .sizing import Engine, SizingError
+from .sizing.conveyor import amplifier_nodes, mc_gate_voltage
+from .sizing.normalizer import tail_rise
+from .spec import DeviceSize, PositionSensorSpec, SpecError, load_spec
+from .tables import TableError, Tables
+from .kit import load_kit, load_pelgrom
 
-DRAIN_VOLTAGE = 0.6
-STEP = 1e-3
+VOLTAGE_TOLERANCE = 0.010
 CURRENT_TOLERANCE = 0.25
-VGS_TOLERANCE = 0.010
-GM_OVER_ID_TOLERANCE = 0.10
-SPLIT_TOLERANCE = 0.005
+OUTPUT_TOLERANCE = 0.02
+END_TOLERANCE = 1e-3
+COPY_DRAIN = 0.5
+OUTPUT_VOLTAGE = 0.6
+CASES = (("tt", "largest"), ("tt", "smallest"), ("ss_cold", "largest"), ("ff_hot", "smallest"))
 
 
 class OpcheckError(RuntimeError):
@@ -31,140 +38,209 @@ class OpcheckError(RuntimeError):
 
 @dataclass(frozen=True)
 class Comparison:
-    name: str
+    case: str
     quantity: str
     predicted: float
     simulated: float
-    error: float
     tolerance: float
+    relative: bool = False
+
+    @property
+    def error(self) -> float:
+        if not self.relative:
+            return self.simulated - self.predicted
+        if self.predicted == 0:
+            raise OpcheckError(f"{self.case}: {self.quantity} has no prediction to compare with")
+        return self.simulated / self.predicted - 1.0
 
     @property
     def met(self) -> bool:
-        return abs(self.error) <= self.tolerance
+        return math.isfinite(self.simulated) and abs(self.error) <= self.tolerance
 
 
-def relative(predicted: float, simulated: float) -> float:
-    if predicted == 0 or not math.isfinite(simulated):
-        raise OpcheckError(f"cannot compare {simulated} with {predicted}")
-    return simulated / predicted - 1.0
+# the bench
+
+PROBES = {
+    "end1": "v(in1)",
+    "end2": "v(in{last})",
+    "vg": "v(vg)",
+    "gate1": "v(gate1)",
+    "gate2": "v(gate2)",
+    "tail1": "v(xconv1.tail)",
+    "diode1": "v(xconv1.diode)",
+    "first1": "v(xconv1.first)",
+    "normalizer_tail": "v(xnorm.tail)",
+    "mc1": "@n.xconv1.{mc}.nsg13_lv_pmos[ids]",
+    "mc2": "@n.xconv2.{mc}.nsg13_lv_pmos[ids]",
+    "amp_tail1": "@n.xconv1.{tail}.nsg13_lv_nmos[ids]",
+    "copy1": "i(vcopy1)",
+    "copy2": "i(vcopy2)",
+    "output": "i(vout)",
+}
 
 
-def device_lines(device: SizedDevice, drain: str, gate: str, source: str, bulk: str) -> list:
-    """The device as it is drawn: series segments, each with all its fingers."""
-    nodes = [drain] + [f"{device.name}_s{index}" for index in range(1, device.series)] + [source]
-    return [f"X{device.name}{index} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {device.model} "
+def spot_node(spec: PositionSensorSpec) -> int:
+    """An input a quarter of the way along, so that the two end currents
+    differ by a factor that a swap or a wrong split cannot hide."""
+    return max(2, spec.nodes // 4)
+
+
+def segment(name: str, device) -> str:
+    """Instance path of the drain segment of a sized device."""
+    return f"x{name.lower()}" if device.series == 1 else f"x{name.lower()}_0"
+
+
+def core_deck(spec: PositionSensorSpec, devices: dict, chain_netlist: Path, corner, current: float) -> str:
+    """Chain, both conveyors and the normalizer with ideal references: vx on
+    the well, the replica fed with alpha times the input, the tails mirrored
+    from ideal currents, and the output held at 0.6 V."""
+    spot = spot_node(spec)
+    cells = write_spice([conveyor_subcircuit(devices), normalizer_subcircuit(devices)],
+                        "conveyor and normalizer for the operating-point check")
+    ports = " ".join(f"in{index}" for index in range(1, spec.nodes + 1))
+    copy, bias, tail = devices["copy"], devices["bias"], devices["tail"]
+    vx, vmc = 0.7, spec.vdd - 0.2
+    lines = [f"* operating point of the sensor core at {corner.name}",
+             f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+             f".include {chain_netlist}", cells,
+             f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", f"Vx vx 0 {vx}", f"Vwell well 0 {vx}", f"Vmc vmc 0 {vmc}",
+             f"Ireplica vg 0 {spec.alpha * current:g}",
+             f"Iref vdd vbn {spec.iref:g}",
+             f"Itail vbp 0 {spec.ib:g}",
+             f"Vout iout 0 {OUTPUT_VOLTAGE}",
+             f"Iin in{spot} 0 {current:g}",
+             f"Xchain {ports} vg vx well {CHAIN}",
+             f"Xconv1 in1 vx gate1 vmc vbn vdd vss {CONVEYOR}",
+             f"Xconv2 in{spec.nodes} vx gate2 vmc vbn vdd vss {CONVEYOR}",
+             f"Xnorm gate1 gate2 vbp iout vdd vss {NORMALIZER}"]
+    lines += stack_lines("Xbiasp", tail, "vbp", "vbp", "vdd", "vdd")
+    lines += stack_lines("Xbias", bias, "vbn", "vbn", "vss", "vss")
+    for index in (1, 2):
+        lines += [f"Vcopy{index} copy{index} 0 {COPY_DRAIN}"]
+        lines += stack_lines(f"Xcopy{index}", copy, f"copy{index}", f"gate{index}", "vmc", "vmc")
+    mc, amp_tail = devices["mc"], devices["amp_tail"]
+    names = {"mc": segment("Mc", mc), "tail": segment("Mtail", amp_tail), "last": spec.nodes}
+    vectors = [expression.format(**names) for expression in PROBES.values()]
+    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1", "op"]
+    lines += [f"print {vector}" for vector in vectors]
+    lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def stack_lines(name: str, device, drain: str, gate: str, source: str, bulk: str) -> list:
+    nodes = [drain] + [f"{name}_s{index}" for index in range(1, device.series)] + [source]
+    return [f"{name}_{index} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {device.model} "
             f"w={device.finger_w * device.fingers:.6g}u l={device.segment_l:.6g}u ng={device.fingers}"
             for index in range(device.series)]
 
 
-def device_deck(device: SizedDevice, vdd: float, process: str = "tt", temp: float = 27.0) -> str:
-    """Gate held at the predicted VGS and one step above it, drain in saturation."""
-    lines = [f"* operating point of {device.name}", f".lib cornerMOSlv.lib mos_{process}", f".temp {temp:g}",
-             f"Vdd vdd 0 {vdd}"]
-    if device.model == NMOS:
-        lines += [f"Vd d 0 {DRAIN_VOLTAGE}", f"Vdrive g 0 {device.vgs:.6g}"]
-        lines += device_lines(device, "d", "g", "0", "0")
-    else:
-        source = vdd - (END_BODY if device.body else 0.0)
-        lines += [f"Vs s 0 {source:g}", f"Vd d 0 {source - DRAIN_VOLTAGE:g}", f"Vdrive s g {device.vgs:.6g}"]
-        lines += device_lines(device, "d", "g", "s", "vdd")
-    lines += [".control", "set num_threads=1", "set wr_singlescale",
-              f"dc Vdrive {device.vgs:.6g} {device.vgs + STEP:.6g} {STEP:g}",
-              "let current = abs(i(Vd))", "wrdata result.txt current", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def read_probes(text: str, spec: PositionSensorSpec, devices: dict) -> dict:
+    """The printed vectors of a core deck, by name. A missing or unparsed one fails."""
+    names = {"mc": segment("Mc", devices["mc"]), "tail": segment("Mtail", devices["amp_tail"]),
+             "last": spec.nodes}
+    values = {}
+    for key, expression in PROBES.items():
+        vector = expression.format(**names)
+        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if not match:
+            raise OpcheckError(f"the core deck printed no {vector}")
+        try:
+            values[key] = float(match.group(1))
+        except ValueError:
+            raise OpcheckError(f"cannot read {vector} = {match.group(1)!r}") from None
+        if not math.isfinite(values[key]):
+            raise OpcheckError(f"{vector} is not a number")
+    return values
 
 
-def compare_device(device: SizedDevice, data) -> list:
-    if data.shape != (2, 2):
-        raise OpcheckError(f"{device.name}: expected two operating points, got {data.shape[0]}")
-    current, above = float(data[0, 1]), float(data[1, 1])
-    if current <= 0 or above <= current:
-        raise OpcheckError(f"{device.name}: current {current} A does not rise with the gate drive")
-    gm_over_id = math.log(above / current) / STEP
-    shift = math.log(device.current / current) / gm_over_id
-    compared = [Comparison(device.name, "current", device.current, current, relative(device.current, current),
-                           CURRENT_TOLERANCE)]
-    if device.fixed_drive:
-        return compared
-    return compared + [
-        Comparison(device.name, "VGS", device.vgs, device.vgs + shift, shift, VGS_TOLERANCE),
-        Comparison(device.name, "gm/ID", device.gm_over_id, gm_over_id, relative(device.gm_over_id, gm_over_id),
-                   GM_OVER_ID_TOLERANCE),
-    ]
+def predict(engine: Engine, devices: dict, corner: str, current: float) -> dict:
+    """What the sizing expects of the core deck."""
+    spec = engine.spec
+    spot = spot_node(spec)
+    first = current * (spec.nodes - spot) / (spec.nodes - 1)
+    last = current - first
+    nodes = amplifier_nodes(engine, devices, corner, first)
+    pair = devices["translinear"]
+    return {
+        "end": engine.design.vx,
+        "mc1": first,
+        "mc2": last,
+        "gate1": mc_gate_voltage(engine, corner, devices["mc"], first),
+        "gate2": mc_gate_voltage(engine, corner, devices["mc"], last),
+        "tail1": nodes["tail"],
+        "diode1": nodes["diode"],
+        "first1": nodes["drain"],
+        "amp_tail1": engine.design.amplifier_tail,
+        "copy1": spec.alpha * first,
+        "copy2": spec.alpha * last,
+        "normalizer_tail": engine.vmc + tail_rise(engine, corner, pair.w, pair.l, devices["mc"], first,
+                                                  spec.ib * first / current),
+        "output": spec.ib * (last - first) / current,
+    }
 
 
-def chain_deck(netlist: Path, spec: PositionSensorSpec, sizing: Sizing, vx: float) -> str:
-    """The chain cell with ideal conveyors at both ends and the whole input on one node."""
-    node = spec.nodes // 2
-    chain = sizing.devices["chain"]
-    ports = " ".join(f"n{index}" for index in range(1, spec.nodes + 1))
-    lines = [f"* {CHAIN} split of one input", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".include {netlist}",
-             f"Vdd vdd 0 {spec.vdd}", f"Vfirst n1 0 {vx}", f"Vlast n{spec.nodes} 0 {vx}",
-             f"Vgate vg 0 {vx - chain.vgs:.6g}", f"Iin n{node} 0 {spec.input_max:g}",
-             f"Xchain {ports} vg vdd {CHAIN}",
-             ".control", "set num_threads=1", "set wr_singlescale", "op",
-             "let first = abs(i(Vfirst))", "let last = abs(i(Vlast))",
-             "wrdata result.txt first last", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def compare(case: str, predicted: dict, simulated: dict, ib: float) -> list:
+    volts = [("gate1", "Mc gate, node-1 end"), ("gate2", "Mc gate, far end"),
+             ("tail1", "amplifier tail node"), ("diode1", "amplifier diode node"),
+             ("first1", "first-stage output"),
+             ("normalizer_tail", "translinear tail node")]
+    amperes = [("mc1", "Mc current, node-1 end"), ("mc2", "Mc current, far end"),
+               ("amp_tail1", "amplifier tail current"), ("copy1", "copy current, node-1 end"),
+               ("copy2", "copy current, far end")]
+    items = [Comparison(case, "end 1 at vx", predicted["end"], simulated["end1"], END_TOLERANCE),
+             Comparison(case, "end 2 at vx", predicted["end"], simulated["end2"], END_TOLERANCE)]
+    items += [Comparison(case, label, predicted[key], simulated[key], VOLTAGE_TOLERANCE) for key, label in volts]
+    items += [Comparison(case, label, predicted[key], abs(simulated[key]), CURRENT_TOLERANCE, relative=True)
+              for key, label in amperes]
+    items.append(Comparison(case, "output current in 2 Ib", predicted["output"] / (2 * ib),
+                            simulated["output"] / (2 * ib), OUTPUT_TOLERANCE))
+    return items
 
 
-def compare_chain(spec: PositionSensorSpec, first: float, last: float, gate_current: float) -> list:
-    """Node k splits its input in the ratio of the chain lengths to either end.
-    The ends also supply the chain's own gate current."""
-    node = spec.nodes // 2
-    share = (spec.nodes - node) / (spec.nodes - 1)
-    total = first + last
-    if total <= 0:
-        raise OpcheckError("the chain delivered no current")
-    expected = spec.input_max + gate_current
-    return [
-        Comparison(CHAIN, "end current sum", expected, total, relative(expected, total), SPLIT_TOLERANCE),
-        Comparison(CHAIN, f"share of node {node} at node 1", share, first / total,
-                   relative(share, first / total), SPLIT_TOLERANCE),
-    ]
-
-
-def opcheck(spec: PositionSensorSpec, sizing: Sizing, netlist: Path, workers: int, runs: Path,
-            vx: float = END_VOLTAGE) -> list:
+def opcheck(spec: PositionSensorSpec, engine: Engine, chain_netlist: Path, workers: int, runs: Path) -> list:
     root = kit_root(spec.kit)
-    devices = list(sizing.devices.values())
+    sizing = engine.size()
+    devices = sizing.devices
+    if not chain_netlist.is_file():
+        raise OpcheckError(f"chain netlist {chain_netlist} is missing; run make first")
 
-    def work(device):
-        data = run_deck(device_deck(device, spec.vdd), runs / device.name, root, columns=2, least_rows=2)
-        return compare_device(device, data)
+    def work(case):
+        corner, level = case
+        current = spec.input_max if level == "largest" else spec.input_min
+        folder = runs / f"core_{corner}_{level}"
+        deck = core_deck(spec, devices, chain_netlist.resolve(), engine.corners[corner], current)
+        run_deck(deck, folder, root, columns=2, least_rows=2)
+        simulated = read_probes((folder / "ngspice.out").read_text(), spec, devices)
+        predicted = predict(engine, devices, corner, current)
+        return compare(f"{corner}, {current * 1e9:g} nA on node {spot_node(spec)}", predicted, simulated, spec.ib)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        comparisons = [item for result in pool.map(work, devices) for item in result]
-    if not netlist.is_file():
-        raise OpcheckError(f"chain netlist {netlist} is missing; run make first")
-    data = run_deck(chain_deck(netlist.resolve(), spec, sizing, vx), runs / CHAIN, root, columns=3, least_rows=1)
-    comparisons += compare_chain(spec, float(data[0, 1]), float(data[0, 2]), sizing.chain_gate_current)
-    return comparisons
+        return [item for result in pool.map(work, CASES) for item in result]
 
 
 def table(comparisons: list) -> str:
-    lines = [f"{'item':12} {'quantity':24} {'predicted':>12} {'simulated':>12} {'error':>9} {'allowed':>9}  met"]
+    lines = [f"{'case':26} {'quantity':28} {'predicted':>11} {'simulated':>11} {'error':>9} {'allowed':>9}  met"]
     for item in comparisons:
-        lines.append(f"{item.name:12} {item.quantity:24} {item.predicted:12.4g} {item.simulated:12.4g} "
+        lines.append(f"{item.case:26} {item.quantity:28} {item.predicted:11.4g} {item.simulated:11.4g} "
                      f"{item.error:9.3g} {item.tolerance:9.3g}  {'yes' if item.met else 'NO'}")
     return "\n".join(lines)
 
 
 def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m schwerpunkt.opcheck")
+    parser.add_argument("--spec", type=Path, help="specification in TOML (default: the default sensor)")
     parser.add_argument("--netlist", type=Path, default=Path(f"build/views/{CHAIN}.spice"))
     parser.add_argument("--data", type=Path, default=Path("data"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/psd.limits.toml"))
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--runs", type=Path)
+    parser.add_argument("--runs", type=Path, default=Path("build/opcheck"))
     arguments = parser.parse_args(argv)
-    spec = PositionSensorSpec()
     try:
-        read_corners(arguments.limits)
-        sizing = size_sensor(spec, arguments.data, arguments.limits)
-        runs = Path(arguments.runs or tempfile.mkdtemp(prefix="opcheck-"))
-        comparisons = opcheck(spec, sizing, arguments.netlist, arguments.workers, runs)
-    except (OpcheckError, CharacteriseError, SizingError, TableError, KitError) as error:
+        spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
+        engine = Engine(spec, Tables(arguments.data), load_pelgrom(load_kit(spec.kit)),
+                        read_corners(arguments.limits))
+        comparisons = opcheck(spec, engine, arguments.netlist, arguments.workers, arguments.runs)
+    except (OpcheckError, CharacteriseError, SizingError, TableError, KitError, SpecError, NetlistError) as error:
         print(f"opcheck: {error}", file=sys.stderr)
         return 1
     print(table(comparisons))

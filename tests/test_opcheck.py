@@ -1,80 +1,107 @@
-import numpy as np
 import pytest
 
-from schwerpunkt.opcheck import (Comparison, OpcheckError, compare_chain, compare_device, device_lines,
-                                 relative)
+from schwerpunkt.opcheck import (CURRENT_TOLERANCE, END_TOLERANCE, OUTPUT_TOLERANCE, PROBES, VOLTAGE_TOLERANCE,
+                                 Comparison, OpcheckError, compare, read_probes)
 from schwerpunkt.sizing import SizedDevice
 from schwerpunkt.spec import PositionSensorSpec
 
 
 def _device(**values):
-    base = dict(name="probe", model="sg13_lv_nmos", w=20.0, l=25.0, fingers=2, series=3, current=1e-8,
+    base = dict(name="probe", model="sg13_lv_pmos", w=10.0, l=25.0, fingers=1, series=3, current=1e-8,
                 gm_over_id=30.0, vgs=0.3, sigma_vt=1e-4, rule="")
     base.update(values)
     return SizedDevice(**base)
 
 
-def _points(current, gm_over_id):
-    return np.array([[0.3, current], [0.301, current * np.exp(gm_over_id * 1e-3)]])
+DEVICES = {"mc": _device(), "amp_tail": _device(model="sg13_lv_nmos", series=1)}
 
 
-def test_device_drawn_as_segments_and_fingers():
-    lines = device_lines(_device(), "d", "g", "s", "b")
-    assert len(lines) == 3
-    assert lines[0].startswith("Xprobe0 d g probe_s1 b") and lines[-1].split()[3] == "s"
-    assert all(line.endswith("w=20u l=8.33333u ng=2") for line in lines)
+def _predicted():
+    return {"end": 0.7, "mc1": 7.9e-9, "mc2": 2.1e-9, "gate1": 0.72, "gate2": 0.725, "tail1": 0.6,
+            "diode1": 0.9, "first1": 0.9, "amp_tail1": 2e-7, "copy1": 3.2e-8, "copy2": 2.8e-8, "normalizer_tail": 1.01,
+            "output": -6e-9}
+
+
+def _simulated(**changes):
+    values = {"end1": 0.7, "end2": 0.7, "mc1": 7.9e-9, "mc2": 2.1e-9, "gate1": 0.72, "gate2": 0.725,
+              "tail1": 0.6, "diode1": 0.9, "first1": 0.9, "amp_tail1": 2e-7, "copy1": -3.2e-8, "copy2": -2.8e-8,
+              "normalizer_tail": 1.01, "output": -6e-9}
+    values.update(changes)
+    return values
+
+
+def _quantity(items, name):
+    return next(item for item in items if item.quantity == name)
 
 
 def test_exact_match_is_met():
-    assert all(item.met for item in compare_device(_device(), _points(1e-8, 30.0)))
+    assert all(item.met for item in compare("case", _predicted(), _simulated(), 1e-7))
 
 
-@pytest.mark.parametrize("ratio, met", [(1.24, True), (1.26, False), (0.76, True), (0.74, False)])
-def test_current_just_inside_and_past(ratio, met):
-    current = next(item for item in compare_device(_device(), _points(1e-8 * ratio, 30.0))
-                   if item.quantity == "current")
-    assert current.met is met
+@pytest.mark.parametrize("shift, met", [(0.99, True), (1.01, False)])
+def test_voltages_just_inside_and_past(shift, met):
+    items = compare("case", _predicted(), _simulated(tail1=0.6 + shift * VOLTAGE_TOLERANCE), 1e-7)
+    assert _quantity(items, "amplifier tail node").met is met
+    items = compare("case", _predicted(), _simulated(gate1=0.72 - shift * VOLTAGE_TOLERANCE), 1e-7)
+    assert _quantity(items, "Mc gate, node-1 end").met is met
 
 
-@pytest.mark.parametrize("gm_over_id, met", [(27.1, True), (26.9, False), (32.9, True), (33.1, False)])
-def test_gm_over_id_just_inside_and_past(gm_over_id, met):
-    item = next(item for item in compare_device(_device(), _points(1e-8, gm_over_id))
-                if item.quantity == "gm/ID")
-    assert item.met is met
+@pytest.mark.parametrize("ratio, met", [(1 + 0.99 * CURRENT_TOLERANCE, True), (1 + 1.01 * CURRENT_TOLERANCE, False),
+                                        (1 - 0.99 * CURRENT_TOLERANCE, True), (1 - 1.01 * CURRENT_TOLERANCE, False)])
+def test_currents_just_inside_and_past(ratio, met):
+    items = compare("case", _predicted(), _simulated(mc2=2.1e-9 * ratio), 1e-7)
+    assert _quantity(items, "Mc current, far end").met is met
 
 
-def test_vgs_shift_follows_the_current():
-    # 10 % more current at gm/ID 30 is ln(1.1) / 30 = 3.18 mV lower VGS
-    item = next(item for item in compare_device(_device(), _points(1.1e-8, 30.0)) if item.quantity == "VGS")
-    assert item.error == pytest.approx(-np.log(1.1) / 30, rel=1e-3)
-    assert Comparison("probe", "VGS", 0.3, 0.311, 0.011, 0.010).met is False
+@pytest.mark.parametrize("offset, met", [(0.99, True), (1.01, False)])
+def test_ends_and_output_just_inside_and_past(offset, met):
+    items = compare("case", _predicted(), _simulated(end2=0.7 + offset * END_TOLERANCE), 1e-7)
+    assert _quantity(items, "end 2 at vx").met is met
+    items = compare("case", _predicted(), _simulated(output=-6e-9 + offset * OUTPUT_TOLERANCE * 2e-7), 1e-7)
+    assert _quantity(items, "output current in 2 Ib").met is met
 
 
-def test_fixed_drive_compares_current_only():
-    assert [item.quantity for item in compare_device(_device(fixed_drive=True), _points(1e-8, 30.0))] == ["current"]
+def test_a_factor_of_two_in_a_current_rule_fails():
+    # a split rule off by 2, or a tail mirrored at half its ratio
+    predicted = _predicted()
+    for key, label in (("mc1", "Mc current, node-1 end"), ("amp_tail1", "amplifier tail current")):
+        doubled = dict(predicted, **{key: 2 * predicted[key]})
+        assert not _quantity(compare("case", doubled, _simulated(), 1e-7), label).met
 
 
-@pytest.mark.parametrize("data", [np.array([[0.3, 1e-8]]), np.array([[0.3, 1e-8], [0.301, 1e-8]]),
-                                  np.array([[0.3, -1e-8], [0.301, 1e-8]])])
-def test_garbled_operating_points_fail(data):
-    with pytest.raises(OpcheckError):
-        compare_device(_device(), data)
+def test_swapped_ends_fail():
+    swapped = dict(_predicted(), mc1=2.1e-9, mc2=7.9e-9, output=6e-9)
+    items = compare("case", swapped, _simulated(), 1e-7)
+    assert not _quantity(items, "Mc current, node-1 end").met
+    assert not _quantity(items, "output current in 2 Ib").met
 
 
 def test_relative_needs_a_prediction():
     with pytest.raises(OpcheckError):
-        relative(0.0, 1.0)
+        Comparison("case", "probe", 0.0, 1.0, 0.1, relative=True).error
 
 
-def test_chain_split_by_hand():
-    spec = PositionSensorSpec()
-    # node 10 of 20: ten devices to node 20, nine to node 1, so 10/19 of it at node 1
-    items = compare_chain(spec, 10e-9 * 10 / 19, 10e-9 * 9 / 19, 0.0)
-    assert all(item.met for item in items)
-    swapped = compare_chain(spec, 10e-9 * 9 / 19, 10e-9 * 10 / 19, 0.0)
-    assert not swapped[1].met
+def test_a_non_number_is_never_met():
+    assert not Comparison("case", "probe", 1.0, float("nan"), 0.1).met
 
 
-def test_chain_with_no_current_fails():
-    with pytest.raises(OpcheckError):
-        compare_chain(PositionSensorSpec(), 0.0, 0.0, 0.0)
+def _printout(**changes):
+    names = {"mc": "xmc_0", "tail": "xmtail", "last": 20}
+    values = dict.fromkeys(PROBES, 1.0)
+    values.update(changes)
+    return "\n".join(f"{PROBES[key].format(**names)} = {value}" for key, value in values.items()) + "\n"
+
+
+def test_probes_are_read_by_name():
+    values = read_probes(_printout(vg=0.45), PositionSensorSpec(), DEVICES)
+    assert values["vg"] == 0.45 and set(values) == set(PROBES)
+
+
+@pytest.mark.parametrize("text, message", [
+    (_printout().replace("v(vg) = 1.0\n", ""), "printed no v\\(vg\\)"),
+    (_printout(vg="abc"), "cannot read"),
+    (_printout(vg="nan"), "not a number"),
+])
+def test_a_missing_or_garbled_probe_fails(text, message):
+    with pytest.raises(OpcheckError, match=message):
+        read_probes(text, PositionSensorSpec(), DEVICES)

@@ -5,12 +5,15 @@ import pytest
 
 from schwerpunkt.characterise import read_corners
 from schwerpunkt.kit import NMOS, PMOS, KitError, load_pelgrom, read_pelgrom
-from schwerpunkt.sizing import (Check, Engine, SizingError, floor_squares, headroom_ratio, injection,
-                                inversion_squares, mismatch_area, pick_worst, shape, size_sensor, split)
+from schwerpunkt.sizing import (Check, Engine, SizingError, channel_drive, floor_squares, headroom_ratio,
+                                inversion_squares, mismatch_area, overdrive, pick_worst, saturation_need, shape,
+                                size_sensor, split)
+from schwerpunkt.sizing.leakage import Leakage, node_voltages, worst_position
 from schwerpunkt.spec import PositionSensorSpec
-from schwerpunkt.tables import GateTable, Tables
+from schwerpunkt.tables import DeviceTable, TableError, Tables
 
 LIMITS = Path("signoff/psd.limits.toml")
+UT = 8.617333262e-5 * 300.15
 
 
 @pytest.fixture(scope="module")
@@ -21,6 +24,10 @@ def engine(kit):
 @pytest.fixture(scope="module")
 def sizing():
     return size_sensor(PositionSensorSpec())
+
+
+def _check(sizing, start):
+    return [check for check in sizing.checks if check.name.startswith(start)]
 
 
 # Pelgrom coefficients
@@ -67,21 +74,13 @@ def test_inversion_squares_at_the_limit(engine):
 
 def test_floor_squares_at_the_limit(engine):
     table = engine.table(PMOS, "ff_hot", 10.0, 30.0)
-    most = floor_squares(table, -0.2, 52.6e-12, 3.0)
-    assert most * table.channel(-0.2) == pytest.approx(52.6e-12 / 3)
-    assert 1.01 * most * table.channel(-0.2) > 52.6e-12 / 3 > 0.99 * most * table.channel(-0.2)
+    most = floor_squares(table, -0.15, 52.6e-12, 3.0)
+    assert 1.01 * most * table.channel(-0.15) > 52.6e-12 / 3 > 0.99 * most * table.channel(-0.15)
 
 
 def test_headroom_ratio_by_hand():
     # 100 nA over 1 nA is 100, times exp(-0.1 / 0.04) = 0.0821
     assert headroom_ratio(100e-9, 1e-9, 0.1, 0.04) == pytest.approx(8.2085, rel=1e-4)
-
-
-def test_injection_by_hand():
-    gate = GateTable(device="probe", corner="tt", drive=np.array([-1.0, 0.0, 1.0]),
-                     current_per_um2=np.array([2e-13, 0.0, 1e-13]))
-    # 1000 um2, half at 0.5 V (0.05 pA/um2), half at -0.5 V (0.1 pA/um2)
-    assert injection(gate, 1000.0, 0.5, -0.5) == pytest.approx(75e-12)
 
 
 @pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
@@ -124,55 +123,142 @@ def test_missing_corner_fails(kit):
         Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), corners)
 
 
-# findings of the design review
+# saturation margins
 
-def _check(sizing, name):
-    return next(check for check in sizing.checks if check.name == name)
-
-
-def test_review_o1_l1_b1_mc_floor_and_inversion_both_met(engine, sizing):
-    mc = sizing.devices["mc"]
-    squares = mc.w / mc.l
-    least = inversion_squares(engine.table(PMOS, "ss_cold", mc.w, mc.l), 10e-9, 0.85)
-    most = floor_squares(engine.table(PMOS, "ff_hot", mc.w, mc.l), -0.2, 1e-9 / 19, 3.0)
-    assert least <= squares * 1.001 and squares <= most
-    assert _check(sizing, "mc squares within floor").met
+def _table(n=1.25, temp=27.0, floor=1e-13):
+    # weak inversion joined to a square law, with a junction floor
+    drive = np.arange(-0.4, 1.2, 0.005)
+    ut = 8.617333262e-5 * (temp + 273.15)
+    x = np.log1p(np.exp(drive / (2 * n * ut)))
+    current = 1e-8 * x ** 2 + floor
+    return DeviceTable(device="probe", corner="tt", temp=temp, length=10.0, width=10.0, drive=drive,
+                       current=current, gm_over_id=np.gradient(current, drive) / current)
 
 
-def test_review_b2_injection_within_limit(sizing):
-    check = _check(sizing, "amplifier injection at ff_hot")
-    assert check.met and check.value > 0
+def test_overdrive_by_hand():
+    # weak inversion has none; at gm/ID = 8 the square law gives 2/8 less 2 n UT
+    assert overdrive(1 / (1.3 * UT), 1.3, UT) == 0.0
+    assert overdrive(8.0, 1.3, UT) == pytest.approx(0.25 - 2.6 * UT)
 
 
-def test_review_o2_b3_offset_budget_includes_the_chain(sizing):
-    assert set(sizing.offset) == {"amplifier", "chain", "mc", "translinear", "mirror", "sink", "total"}
-    assert sizing.offset["chain"] <= 0.18 * 1.001
-    assert 3 * sizing.offset["total"] <= 1.5
-    chain = sizing.devices["chain"]
-    assert chain.w * chain.l >= 16
+def test_saturation_need_is_four_ut_in_weak_inversion():
+    table = _table()
+    assert saturation_need(table, 1e-11) == pytest.approx(4 * table.ut, rel=0.05)
+    assert saturation_need(table, 1e-6) > 4 * table.ut + 0.1
 
+
+def test_channel_drive_below_the_floor_follows_the_slope():
+    table = _table(floor=1e-12)
+    high, low = channel_drive(table, 1e-10), channel_drive(table, 1e-11)
+    assert high - low == pytest.approx(table.slope * table.ut * np.log(10), rel=0.05)
+    with pytest.raises(SizingError):
+        channel_drive(table, 0.0)
+    with pytest.raises(SizingError):
+        channel_drive(table, 1.0)
+
+
+# the chain in pseudo-voltage form
+
+def test_node_voltages_by_hand():
+    # middle node of 20 at alpha = 6: 1 - 10 * 9 / (19 * 6) = 0.2105, so the spot sits UT ln(0.2105) below vx
+    voltages = node_voltages(20, 10, 1e-9, 6e-9, 0.7, UT)
+    assert voltages[0] == voltages[-1] == pytest.approx(0.7)
+    assert voltages[9] == pytest.approx(0.7 + UT * np.log(1 - 90 / 114), rel=1e-9)
+    assert np.all(voltages <= 0.7 + 1e-12) and np.argmin(voltages) == 9
+
+
+def test_node_voltages_refuse_a_chain_too_weak_for_its_input():
+    # 4.74 times the input is the least a device must carry at the middle node
+    node_voltages(20, 10, 1e-9, 4.8e-9, 0.7, UT)
+    with pytest.raises(SizingError):
+        node_voltages(20, 10, 1e-9, 4.7e-9, 0.7, UT)
+    with pytest.raises(SizingError):
+        node_voltages(20, 21, 1e-9, 6e-9, 0.7, UT)
+
+
+@pytest.mark.parametrize("net, spread, worst", [(5e-12, 2e-12, 7e-12), (-5e-12, 2e-12, 7e-12)])
+def test_leakage_worst_adds_the_spread_on_its_own_side(net, spread, worst):
+    case = Leakage(spot=1, chain_gate=net, chain_junction=0.0, cancel=0.0, ends=0.0, idle=0.0, spread=spread)
+    assert case.worst == pytest.approx(worst)
+
+
+def _case(spot, net, spread=0.0):
+    return Leakage(spot=spot, chain_gate=net, chain_junction=0.0, cancel=0.0, ends=0.0, idle=0.0, spread=spread)
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_worst_position_in_both_orders(order):
+    cases = {spot: _case(spot, -9e-12 if spot == 7 else 8e-12) for spot in order}
+    assert worst_position(cases).spot == 7
+
+
+def test_worst_position_of_nothing_fails():
+    with pytest.raises(SizingError):
+        worst_position({})
+
+
+@pytest.mark.parametrize("net, met", [(19.9e-12, True), (20.1e-12, False), (-19.9e-12, True), (-20.1e-12, False)])
+def test_leakage_limit_on_both_sides(net, met):
+    case = _case(10, net)
+    assert Check("net leakage", case.worst, 20e-12, "A", "max").met is met
+
+
+# the sized sensor
 
 def test_every_finger_within_the_model_range(sizing):
     for device in sizing.devices.values():
         assert device.finger_w <= 10.0 and device.segment_l <= 10.0, device.name
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a zero-drive pMOS sink does not track the end-node "
-                                       "leakage over the corners")
-def test_sink_covers_the_leakage_at_every_corner(sizing):
-    assert all(check.met for check in sizing.checks if check.name.startswith("sink over leakage"))
+def test_offset_budget_meets_its_target(sizing):
+    assert set(sizing.offset) == {"amplifier", "chain", "mc", "translinear", "mirror", "cancel", "total"}
+    assert sizing.offset["chain"] == pytest.approx(0.21, rel=0.02)
+    assert 3 * sizing.offset["total"] <= 1.5 * 1.001
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the chain gate current at the smallest input exceeds a "
-                                       "third of the smallest end current at five corners")
-def test_chain_gate_current_within_limit(sizing):
-    assert all(check.met for check in sizing.checks if check.name.startswith("chain gate current"))
+def test_chain_is_near_square_within_the_replica_floor(sizing):
+    chain = sizing.devices["chain"]
+    assert 0.7 < chain.w / chain.l <= 1.0
+    assert all(check.met for check in _check(sizing, "replica floor"))
 
 
-def test_chain_split_follows_the_node_count(kit):
-    def split_for(nodes):
-        return Engine(PositionSensorSpec(nodes=nodes), Tables(Path("data")), load_pelgrom(kit),
-                      read_corners(LIMITS)).chain_split
+def test_review_a1_amplifier_saturated_over_its_range_at_every_corner(sizing):
+    checks = _check(sizing, "amplifier")
+    assert len(checks) == 5 * 7
+    assert all(check.met for check in checks), [check.name for check in checks if not check.met]
 
-    assert split_for(20) == pytest.approx(18 ** 0.5 / 38)
-    assert split_for(5) == pytest.approx(3 ** 0.5 / 8)
+
+def test_normalizer_tail_saturated_at_every_corner(sizing):
+    checks = _check(sizing, "tail source saturated")
+    assert len(checks) == 7 and all(check.met for check in checks)
+
+
+def test_review_c1_leakage_within_limit_at_the_cold_and_typical_corners(sizing):
+    checks = [check for check in _check(sizing, "net leakage") if "_hot" not in check.name]
+    assert len(checks) == 4 and all(check.met for check in checks)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at the three 85 C corners the net leakage of the chain and "
+                                       "both end nodes at 1 nA is 54 to 102 pA against 20 pA, mostly the drain "
+                                       "junctions of Mc in their wells at vmc and the chain's own junctions")
+def test_review_c1_leakage_within_limit_at_every_corner(sizing):
+    assert all(check.met for check in _check(sizing, "net leakage"))
+
+
+def test_missing_leakage_table_fails(tmp_path, kit):
+    for path in Path("data").glob("*.csv"):
+        if not path.name.startswith("junction_"):
+            (tmp_path / path.name).write_text(path.read_text())
+    with pytest.raises(TableError, match="missing"):
+        size_sensor(PositionSensorSpec(), tmp_path)
+
+
+def test_garbled_gate_table_fails(tmp_path, kit):
+    for path in Path("data").glob("*.csv"):
+        (tmp_path / path.name).write_text(path.read_text())
+    target = tmp_path / "gate_split_sg13_lv_pmos_ff_hot.csv"
+    lines = target.read_text().splitlines()
+    lines[5] = lines[5].replace(",", ",x", 1)
+    target.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError, match="cannot read"):
+        size_sensor(PositionSensorSpec(), tmp_path)

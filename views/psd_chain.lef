@@ -10,24 +10,24 @@ MACRO psd_chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN psd_chain 0 0 ;
-  SIZE 68.085 BY 9.595 ;
+  SIZE 105.630 BY 5.445 ;
   SYMMETRY X Y ;
   PIN vg
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.095 8.615 65.985 8.875 ;
+        RECT 2.935 4.465 102.695 4.725 ;
     END
   END vg
-  PIN vdd
+  PIN well
     DIRECTION INOUT ;
-    USE POWER ;
+    USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.310 9.055 67.775 9.355 ;
+        RECT 0.310 4.905 105.320 5.205 ;
     END
-  END vdd
+  END well
   PIN in1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -41,7 +41,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.850 0.000 4.140 0.500 ;
+        RECT 5.525 0.000 5.815 0.500 ;
     END
   END in2
   PIN in3
@@ -49,7 +49,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.385 0.000 7.675 0.500 ;
+        RECT 10.735 0.000 11.025 0.500 ;
     END
   END in3
   PIN in4
@@ -57,7 +57,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.920 0.000 11.210 0.500 ;
+        RECT 15.945 0.000 16.235 0.500 ;
     END
   END in4
   PIN in5
@@ -65,7 +65,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 14.455 0.000 14.745 0.500 ;
+        RECT 21.155 0.000 21.445 0.500 ;
     END
   END in5
   PIN in6
@@ -73,7 +73,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 17.990 0.000 18.280 0.500 ;
+        RECT 26.365 0.000 26.655 0.500 ;
     END
   END in6
   PIN in7
@@ -81,7 +81,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.525 0.000 21.815 0.500 ;
+        RECT 31.575 0.000 31.865 0.500 ;
     END
   END in7
   PIN in8
@@ -89,7 +89,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 25.060 0.000 25.350 0.500 ;
+        RECT 36.785 0.000 37.075 0.500 ;
     END
   END in8
   PIN in9
@@ -97,7 +97,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.595 0.000 28.885 0.500 ;
+        RECT 41.995 0.000 42.285 0.500 ;
     END
   END in9
   PIN in10
@@ -105,7 +105,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.130 0.000 32.420 0.500 ;
+        RECT 47.205 0.000 47.495 0.500 ;
     END
   END in10
   PIN in11
@@ -113,7 +113,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 35.665 0.000 35.955 0.500 ;
+        RECT 52.415 0.000 52.705 0.500 ;
     END
   END in11
   PIN in12
@@ -121,7 +121,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 39.200 0.000 39.490 0.500 ;
+        RECT 57.625 0.000 57.915 0.500 ;
     END
   END in12
   PIN in13
@@ -129,7 +129,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 42.735 0.000 43.025 0.500 ;
+        RECT 62.835 0.000 63.125 0.500 ;
     END
   END in13
   PIN in14
@@ -137,7 +137,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 46.270 0.000 46.560 0.500 ;
+        RECT 68.045 0.000 68.335 0.500 ;
     END
   END in14
   PIN in15
@@ -145,7 +145,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 49.805 0.000 50.095 0.500 ;
+        RECT 73.255 0.000 73.545 0.500 ;
     END
   END in15
   PIN in16
@@ -153,7 +153,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 53.340 0.000 53.630 0.500 ;
+        RECT 78.465 0.000 78.755 0.500 ;
     END
   END in16
   PIN in17
@@ -161,7 +161,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.875 0.000 57.165 0.500 ;
+        RECT 83.675 0.000 83.965 0.500 ;
     END
   END in17
   PIN in18
@@ -169,7 +169,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 60.410 0.000 60.700 0.500 ;
+        RECT 88.885 0.000 89.175 0.500 ;
     END
   END in18
   PIN in19
@@ -177,7 +177,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 63.945 0.000 64.235 0.500 ;
+        RECT 94.095 0.000 94.385 0.500 ;
     END
   END in19
   PIN in20
@@ -185,51 +185,62 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 67.480 0.000 67.770 0.500 ;
+        RECT 99.305 0.000 99.595 0.500 ;
     END
   END in20
+  PIN vx
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 105.025 0.000 105.315 0.500 ;
+    END
+  END vx
   OBS
     LAYER Metal1 ;
       RECT 0.315 0.000 0.605 0.290 ;
-      RECT 3.850 0.000 4.140 0.290 ;
-      RECT 7.385 0.000 7.675 0.290 ;
-      RECT 10.920 0.000 11.210 0.290 ;
-      RECT 14.455 0.000 14.745 0.290 ;
-      RECT 17.990 0.000 18.280 0.290 ;
-      RECT 21.525 0.000 21.815 0.290 ;
-      RECT 25.060 0.000 25.350 0.290 ;
-      RECT 28.595 0.000 28.885 0.290 ;
-      RECT 32.130 0.000 32.420 0.290 ;
-      RECT 35.665 0.000 35.955 0.290 ;
-      RECT 39.200 0.000 39.490 0.290 ;
-      RECT 42.735 0.000 43.025 0.290 ;
-      RECT 46.270 0.000 46.560 0.290 ;
-      RECT 49.805 0.000 50.095 0.290 ;
-      RECT 53.340 0.000 53.630 0.290 ;
-      RECT 56.875 0.000 57.165 0.290 ;
-      RECT 60.410 0.000 60.700 0.290 ;
-      RECT 63.945 0.000 64.235 0.290 ;
-      RECT 67.480 0.000 67.770 0.290 ;
-      RECT 0.380 0.290 0.540 8.230 ;
-      RECT 3.915 0.290 4.075 8.230 ;
-      RECT 7.450 0.290 7.610 8.230 ;
-      RECT 10.985 0.290 11.145 8.230 ;
-      RECT 14.520 0.290 14.680 8.230 ;
-      RECT 18.055 0.290 18.215 8.230 ;
-      RECT 21.590 0.290 21.750 8.230 ;
-      RECT 25.125 0.290 25.285 8.230 ;
-      RECT 28.660 0.290 28.820 8.230 ;
-      RECT 32.195 0.290 32.355 8.230 ;
-      RECT 35.730 0.290 35.890 8.230 ;
-      RECT 39.265 0.290 39.425 8.230 ;
-      RECT 42.800 0.290 42.960 8.230 ;
-      RECT 46.335 0.290 46.495 8.230 ;
-      RECT 49.870 0.290 50.030 8.230 ;
-      RECT 53.405 0.290 53.565 8.230 ;
-      RECT 56.940 0.290 57.100 8.230 ;
-      RECT 60.475 0.290 60.635 8.230 ;
-      RECT 64.010 0.290 64.170 8.230 ;
-      RECT 67.545 0.290 67.705 8.230 ;
+      RECT 5.525 0.000 5.815 0.290 ;
+      RECT 10.735 0.000 11.025 0.290 ;
+      RECT 15.945 0.000 16.235 0.290 ;
+      RECT 21.155 0.000 21.445 0.290 ;
+      RECT 26.365 0.000 26.655 0.290 ;
+      RECT 31.575 0.000 31.865 0.290 ;
+      RECT 36.785 0.000 37.075 0.290 ;
+      RECT 41.995 0.000 42.285 0.290 ;
+      RECT 47.205 0.000 47.495 0.290 ;
+      RECT 52.415 0.000 52.705 0.290 ;
+      RECT 57.625 0.000 57.915 0.290 ;
+      RECT 62.835 0.000 63.125 0.290 ;
+      RECT 68.045 0.000 68.335 0.290 ;
+      RECT 73.255 0.000 73.545 0.290 ;
+      RECT 78.465 0.000 78.755 0.290 ;
+      RECT 83.675 0.000 83.965 0.290 ;
+      RECT 88.885 0.000 89.175 0.290 ;
+      RECT 94.095 0.000 94.385 0.290 ;
+      RECT 99.305 0.000 99.595 0.290 ;
+      RECT 105.025 0.000 105.315 0.290 ;
+      RECT 0.380 0.290 0.540 4.115 ;
+      RECT 5.590 0.290 5.750 4.115 ;
+      RECT 10.800 0.290 10.960 4.115 ;
+      RECT 16.010 0.290 16.170 4.115 ;
+      RECT 21.220 0.290 21.380 4.115 ;
+      RECT 26.430 0.290 26.590 4.115 ;
+      RECT 31.640 0.290 31.800 4.115 ;
+      RECT 36.850 0.290 37.010 4.115 ;
+      RECT 42.060 0.290 42.220 4.115 ;
+      RECT 47.270 0.290 47.430 4.115 ;
+      RECT 52.480 0.290 52.640 4.115 ;
+      RECT 57.690 0.290 57.850 4.115 ;
+      RECT 62.900 0.290 63.060 4.115 ;
+      RECT 68.110 0.290 68.270 4.115 ;
+      RECT 73.320 0.290 73.480 4.115 ;
+      RECT 78.530 0.290 78.690 4.115 ;
+      RECT 83.740 0.290 83.900 4.115 ;
+      RECT 88.950 0.290 89.110 4.115 ;
+      RECT 94.160 0.290 94.320 4.115 ;
+      RECT 99.370 0.290 99.530 4.115 ;
+      RECT 105.090 0.290 105.250 4.115 ;
+      RECT 99.880 0.455 100.040 4.465 ;
   END
 END psd_chain
 

@@ -5,6 +5,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from ..characterise import END_VOLTAGE, thermal_voltage
 from ..kit import NMOS, PMOS, Pelgrom
 from ..layout.primitives import MAX_FINGER_UM
@@ -25,16 +27,16 @@ class Budget:
     """Sigma of each offset contributor, in percent of the output span."""
 
     amplifier: float = 0.38
-    chain: float = 0.18
+    chain: float = 0.21
     mc: float = 0.18
     translinear: float = 0.13
     mirror: float = 0.12
-    sink: float = 0.10
+    cancel: float = 0.05
     target_3sigma: float = 1.5
 
     def total(self) -> float:
         return math.sqrt(sum(value ** 2 for value in (self.amplifier, self.chain, self.mc, self.translinear,
-                                                      self.mirror, self.sink)))
+                                                      self.mirror, self.cancel)))
 
 
 @dataclass(frozen=True)
@@ -45,11 +47,20 @@ class Design:
     vmc_drop: float = 0.2
     weak_fraction: float = 0.85
     floor_ratio: float = 3.0
+    diode_floor_ratio: float = 50.0
+    leakage_limit: float = 20e-12
+    idle_drive: float = 0.2
+    narrow_width: float = 1.0
     tail_saturation_ut: float = 4.0
     amplifier_tail: float = 200e-9
     strong_gm_over_id: float = 8.0
+    tail_gm_over_id: float = 20.0
+    saturation_ut: float = 4.0
     load_share: float = 0.25
-    amplifier_squares: float = 40.0
+    amplifier_squares: float = 10.0
+    load_squares: float = 2.0
+    second_length: float = 5.0
+    second_current: float = 100e-9
     budget: Budget = field(default_factory=Budget)
 
 
@@ -68,6 +79,7 @@ class SizedDevice:
     rule: str
     body: bool = False
     fixed_drive: bool = False
+    count: int = 1
 
     @property
     def finger_w(self) -> float:
@@ -105,6 +117,10 @@ def snap_up(value: float) -> float:
     return round(math.ceil(value / GRID_UM - 1e-6) * GRID_UM, 6)
 
 
+def snap_down(value: float) -> float:
+    return round(math.floor(value / GRID_UM + 1e-6) * GRID_UM, 6)
+
+
 def split(total: float) -> tuple:
     """Number of pieces of at most 10 um, and the piece size, rounded up to the grid."""
     count = max(1, math.ceil(total / MAX_FINGER_UM - 1e-9))
@@ -138,9 +154,34 @@ def headroom_ratio(ib: float, smallest_input: float, room: float, slope_ut: floa
     return (ib / smallest_input) * math.exp(-room / slope_ut)
 
 
-def injection(gate_table, area_um2: float, vgs: float, vgd: float) -> float:
-    """Gate current, half of the area at the source voltage, half at the drain voltage."""
-    return area_um2 * 0.5 * (gate_table.current(vgs) + gate_table.current(vgd))
+def channel_drive(table, current_per_square: float) -> float:
+    """Gate drive for a channel current per square. The table's junction floor
+    is taken off first, and below ten times that floor the drive follows the
+    weak-inversion slope down from the last point above it."""
+    if current_per_square <= 0:
+        raise SizingError("a channel current must be positive")
+    floor = float(table.current.min())
+    start = int(np.argmin(table.current))
+    drives, channel = table.drive[start:], table.current[start:] - floor
+    usable = channel > 10 * floor
+    if not usable.any() or current_per_square > channel[usable][-1]:
+        raise SizingError(f"{table.device} at {table.corner}: {current_per_square:.3g} A per square "
+                          "lies beyond the table")
+    first = int(np.argmax(usable))
+    if current_per_square >= channel[first]:
+        return float(np.interp(math.log(current_per_square), np.log(channel[first:]), drives[first:]))
+    return float(drives[first] + table.slope * table.ut * math.log(current_per_square / channel[first]))
+
+
+def overdrive(gm_over_id: float, slope: float, ut: float) -> float:
+    """Drive beyond weak inversion, 2 / (gm/ID) less its weak-inversion value 2 n UT."""
+    return max(0.0, 2.0 / gm_over_id - 2.0 * slope * ut)
+
+
+def saturation_need(table, current_per_square: float, margin_ut: float = 4.0) -> float:
+    """Least |VDS| that keeps a device saturated with a margin: the overdrive
+    plus margin_ut thermal voltages, which is 4 UT in weak inversion."""
+    return overdrive(table.gm_over_id_at(current_per_square), table.slope, table.ut) + margin_ut * table.ut
 
 
 def pick_worst(values: dict, largest: bool = True) -> tuple:
@@ -152,8 +193,13 @@ def pick_worst(values: dict, largest: bool = True) -> tuple:
 
 
 def shape(area: float, squares: float) -> tuple:
-    """W and L in um from a gate area and a W/L, rounded up to the grid."""
-    return snap_up(math.sqrt(area * squares)), snap_up(math.sqrt(area / squares))
+    """W and L in um from a gate area and a W/L, rounded up to the grid. A
+    length that rounds just past one segment is held at one segment, with the
+    width raised to keep the area, so that no stack comes of the rounding."""
+    w, l = snap_up(math.sqrt(area * squares)), snap_up(math.sqrt(area / squares))
+    if MAX_FINGER_UM < l <= 1.05 * MAX_FINGER_UM:
+        w, l = snap_up(area / MAX_FINGER_UM), MAX_FINGER_UM
+    return w, l
 
 
 class Context:
@@ -193,6 +239,10 @@ class Context:
         return math.sqrt(nodes - 2) / (2 * (nodes - 1))
 
     @property
+    def vmc(self) -> float:
+        return self.spec.vdd - self.design.vmc_drop
+
+    @property
     def smallest_end_current(self) -> float:
         return self.spec.input_min / self.spec.chain_devices
 
@@ -222,20 +272,23 @@ class Context:
         """Per-device sigma(VT) of a log pair whose difference moves the output by dVT / (4U)."""
         return share / 100 * 4 * self.u_cold / SQRT2
 
-    def mirror_area(self, model: str, share: float) -> float:
-        """Area of a mirror device at the design's gm/ID whose error stays within the share."""
+    def mirror_area(self, model: str, share: float, gm_over_id: float | None = None) -> float:
+        """Area of a mirror device at a gm/ID whose error stays within the share."""
         coefficient = self.pelgrom[model]
-        spread = math.hypot(self.design.strong_gm_over_id * coefficient.a_vt, coefficient.a_beta)
+        spread = math.hypot((gm_over_id or self.design.strong_gm_over_id) * coefficient.a_vt, coefficient.a_beta)
         return (100 * SQRT2 / 4 * spread / share) ** 2
 
-    def strong(self, name: str, model: str, current: float, area: float) -> SizedDevice:
+    def strong(self, name: str, model: str, current: float, area: float,
+               gm_over_id: float | None = None) -> SizedDevice:
+        target = gm_over_id or self.design.strong_gm_over_id
         # the table depends on the size it gives, so a few passes settle it
         w = l = LONG
         for _ in range(3):
             table = self.table(model, "tt", w, l)
-            per_square = self.at_gm_over_id(table, self.design.strong_gm_over_id)
+            per_square = self.at_gm_over_id(table, target)
             w, l = shape(area, current / per_square)
-        return self.device(name, model, w, l, current, f"strong inversion at gm/ID {self.design.strong_gm_over_id:g}")
+        region = "strong" if target < 10 else "moderate"
+        return self.device(name, model, w, l, current, f"{region} inversion at gm/ID {target:g}")
 
     @staticmethod
     def at_gm_over_id(table, target: float) -> float:

@@ -5,18 +5,20 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..characterise import CharacteriseError, read_corners, thermal_voltage
-from ..kit import NMOS, PMOS, KitError, load_kit, load_pelgrom
+from ..kit import NMOS, KitError, load_kit, load_pelgrom
 from ..spec import PositionSensorSpec
 from ..tables import TableError, Tables
 from .bias import size_bias
-from .chain import chain_gate_current, check_chain_gate_current, size_chain
-from .conveyor import check_injection, size_amplifier, size_mc
+from .cancel import cancel_offset, size_cancel, size_cancel_amplifier
+from .chain import size_chain
+from .conveyor import amplifier_offset, check_amplifier, size_amplifier, size_mc
+from .leakage import check_leakage
 from .normalizer import size_normalizer
-from .rules import SQRT2, Context, Design, SizedDevice, SizingError, drain_width, injection, mismatch_area, shape
+from .rules import SQRT2, Context, Design, SizingError
 
 
 @dataclass(frozen=True)
@@ -24,7 +26,7 @@ class Sizing:
     devices: dict
     checks: list
     offset: dict
-    chain_gate_current: float = 0.0
+    leakage: dict = field(default_factory=dict)
 
     def unmet(self) -> list:
         return [check for check in self.checks if not check.met]
@@ -35,81 +37,31 @@ class Engine(Context):
         devices = {}
         devices.update(size_chain(self))
         devices.update(size_mc(self))
-        normalizer = size_normalizer(self, devices["mc"])
-        devices["translinear"] = normalizer["translinear"]
-        devices["mirror"] = normalizer["mirror"]
-        devices["tail"] = normalizer["tail"]
+        devices.update(size_normalizer(self, devices["mc"]))
         devices.update(size_bias(self))
         devices.update(size_amplifier(self))
-        self.injection_vgs, self.injection_vgd = check_injection(self, devices)
-        check_chain_gate_current(self, devices["chain"])
-
-        # end sink: a pMOS at zero drive that tracks the leakage into the end node
-        devices["sink"] = self.sink(devices)
-
+        check_amplifier(self, devices)
+        devices.update(size_cancel(self, devices))
+        devices.update(size_cancel_amplifier(self, devices))
+        leakage = check_leakage(self, devices)
         offset = self.offset(devices)
         self.check("offset three sigma", 3 * offset["total"], self.design.budget.target_3sigma, "%")
-        # gate current of the whole chain at tt with the chain device at its own VGS, for the operating-point check
-        chain = devices["chain"]
-        gate_tt = chain_gate_current(self, chain, "tt", chain.vgs)
-        return Sizing(devices=devices, checks=list(self.checks), offset=offset, chain_gate_current=gate_tt)
-
-    def leakage_into_end(self, devices: dict, corner: str, sink_width: float) -> float:
-        """Junctions of the chain's end diffusion, of Mc and of the sink's source,
-        and the gate current of the amplifier input, all into one end node."""
-        table = self.table(PMOS, corner)
-        mc = devices["mc"]
-        width = devices["chain"].w + drain_width(mc.finger_w, mc.fingers) + sink_width
-        amp = devices["amp_input"]
-        gate = injection(self.tables.gate(NMOS, self.corners[corner]), amp.area,
-                         self.injection_vgs, self.injection_vgd)
-        return table.junction_per_um * width + gate
-
-    def idle(self, devices: dict, corner: str) -> float:
-        mc = devices["mc"]
-        return (mc.w / mc.l) * self.table(PMOS, corner, mc.w, mc.l).channel(-self.design.vmc_drop)
-
-    def sink(self, devices: dict) -> SizedDevice:
-        """A pMOS held at zero drive, so that its current tracks the leakage
-        over process and temperature. At ff_hot it must exceed the leakage by
-        the floor margin over the idle Mc."""
-        design = self.design
-        hot = self.table(PMOS, "ff_hot")
-        w = 0.0
-        for _ in range(20):
-            leakage = self.leakage_into_end(devices, "ff_hot", w)
-            needed = leakage + design.floor_ratio * self.idle(devices, "ff_hot")
-            squares = needed / hot.channel(0.0)
-            sigma = self.share("sink") / 100 * self.spec.input_min / (SQRT2 * needed / (hot.slope * hot.ut))
-            area = mismatch_area(self.pelgrom[PMOS].a_vt, sigma)
-            w, l = shape(area, squares)
-        sized = self.device("sink", PMOS, w, l, None, "leakage at ff_hot, mismatch", drive=0.0)
-        for name in self.corners:
-            current = (sized.w / sized.l) * self.table(PMOS, name).channel(0.0)
-            net = current - self.leakage_into_end(devices, name, sized.w)
-            self.check(f"sink over leakage and idle Mc at {name}", net, self.idle(devices, name), "A", "min")
-            self.check(f"sink excess at {name}", net, self.smallest_end_current / design.floor_ratio, "A")
-        return sized
+        return Sizing(devices=devices, checks=list(self.checks), offset=offset, leakage=leakage)
 
     def offset(self, devices: dict) -> dict:
         """Sigma of each contributor in percent of span, from the sizes as drawn."""
         spec, u = self.spec, self.u_cold
-        amp, load = devices["amp_input"], devices["amp_load"]
-        conveyor = math.sqrt(2 * amp.sigma_vt ** 2 +
-                             2 * (load.sigma_vt * self.design.strong_gm_over_id / amp.gm_over_id) ** 2)
         mirror = devices["mirror"]
         spread = math.hypot(mirror.gm_over_id * mirror.sigma_vt,
                             self.pelgrom[NMOS].a_beta / math.sqrt(mirror.area))
-        hot = self.table(PMOS, "ff_hot")
-        sink = devices["sink"]
-        sink_hot = (sink.w / sink.l) * hot.channel(0.0)
         values = {
-            "amplifier": 100 * spec.alpha / spec.chain_devices * SQRT2 * conveyor / thermal_voltage(0.0),
+            "amplifier": (100 * spec.alpha / spec.chain_devices * SQRT2 * amplifier_offset(self, devices) /
+                          thermal_voltage(0.0)),
             "chain": 100 * self.chain_split * devices["chain"].sigma_vt / u,
             "mc": 100 * SQRT2 * devices["mc"].sigma_vt / (4 * u),
             "translinear": 100 * SQRT2 * devices["translinear"].sigma_vt / (4 * u),
             "mirror": 100 * SQRT2 / 4 * spread,
-            "sink": 100 * SQRT2 * sink_hot * sink.sigma_vt / (hot.slope * hot.ut) / spec.input_min,
+            "cancel": cancel_offset(self, devices),
         }
         values["total"] = math.sqrt(sum(value ** 2 for value in values.values()))
         return values

@@ -1,0 +1,142 @@
+"""Cancellation of the chain's gate tunneling: the dummy's conveyor and its half copies."""
+
+from __future__ import annotations
+
+import math
+
+from ..kit import NMOS, PMOS
+from ..layout.primitives import MAX_FINGER_UM
+from .chain import replica_vsg
+from .rules import SQRT2, Context, SizedDevice, channel_drive, mismatch_area, pick_worst, shape, snap_up
+
+
+def dummy_current(context: Context, corner: str, dummy: SizedDevice, vsg: float) -> float:
+    """Tunneling that the dummy draws from dn, its source and drain at vx and
+    its gate on vg. The tables count current into the gate, which leaves dn."""
+    parts = context.tables.gate_split(PMOS, context.corners[corner])
+    per_device = dummy.w * dummy.l * parts.area(vsg) + 2 * dummy.w * parts.edge(vsg)
+    return -dummy.count * per_device
+
+
+def cancel_current(context: Context, corner: str, devices: dict, current: float) -> float:
+    """The dummy's current when the chain carries a total input current."""
+    vsg = replica_vsg(context, corner, devices["chain"], context.spec.alpha * current)
+    return dummy_current(context, corner, devices["dummy"], vsg)
+
+
+def size_cancel(context: Context, devices: dict) -> dict:
+    """Mc of the dummy's conveyor and two copies of half its W. The copies'
+    mismatch moves the output by 25 Icancel e / Iin percent of the span, for a
+    relative difference e between them. Their drains sit on the end nodes in
+    wells at vmc, and that junction leaks in proportion to W, so the copies are
+    narrow and take their area in length."""
+    spec, design = context.spec, context.design
+    least = {name: cancel_current(context, name, devices, spec.input_min) for name in context.corners}
+    largest_least = max(least.values())
+
+    # mismatch of the two copies where the dummy's current is largest against n UT
+    slopes = {name: context.table(PMOS, name).slope * context.table(PMOS, name).ut for name in context.corners}
+    corner, _ = pick_worst({name: least[name] / slopes[name] for name in context.corners})
+    spread = context.share("cancel") * spec.input_min / (25 * SQRT2 * least[corner])
+    copy_area = mismatch_area(context.pelgrom[PMOS].a_vt, spread * slopes[corner])
+    width = design.narrow_width
+    length = max(snap_up(copy_area / width), width)
+    copy = context.device("cancel_copy", PMOS, width, length, largest_least / 2, "mismatch of the two copies, narrow")
+    mc = context.device("cancel_mc", PMOS, snap_up(2 * width), length, largest_least, "twice a copy")
+
+    # floor of the dummy's Mc at its idle drive
+    for name in context.corners:
+        from .conveyor import idle_channel
+        context.check(f"dummy Mc floor at {name}", idle_channel(context, name, mc),
+                      least[name] / design.floor_ratio, "A")
+    return {"cancel_mc": mc, "cancel_copy": copy}
+
+
+def copy_spread(context: Context, devices: dict, corner: str) -> float:
+    """Relative sigma of one copy's current against the dummy's Mc."""
+    copy, mc = devices["cancel_copy"], devices["cancel_mc"]
+    table = context.table(PMOS, corner, copy.w, copy.l)
+    return math.hypot(copy.sigma_vt, mc.sigma_vt) / (table.slope * table.ut)
+
+
+def cancel_offset(context: Context, devices: dict) -> float:
+    """Sigma of the output offset from the copies, in percent of the span, at
+    the corner where the dummy draws most."""
+    spec = context.spec
+    values = {}
+    for name in context.corners:
+        copy = devices["cancel_copy"]
+        table = context.table(PMOS, name, copy.w, copy.l)
+        difference = SQRT2 * copy.sigma_vt / (table.slope * table.ut)
+        values[name] = 25 * cancel_current(context, name, devices, spec.input_min) * difference / spec.input_min
+    return pick_worst(values)[1]
+
+
+def mc_gate(context: Context, corner: str, mc: SizedDevice, current: float) -> float:
+    """Gate voltage of an Mc carrying a current from vmc."""
+    table = context.table(PMOS, corner, mc.w, mc.l)
+    return context.vmc - channel_drive(table, current / (mc.w / mc.l))
+
+
+def cancel_delivered(context: Context, corner: str, devices: dict, vsg: float) -> float:
+    """What the two copies return to the ends: the dummy's tunneling, plus the
+    gate current of the small amplifier on dn, less the junction of the dummy
+    Mc's drain, and never less than that Mc's idle current."""
+    from .conveyor import amplifier_nodes, idle_channel
+    from .leakage import gate_drawn, gate_into, junction_drawn
+
+    vx = context.design.vx
+    amp = devices["cancel_amp_input"]
+    nodes = amplifier_nodes(context, devices, corner, None, "cancel_amp_input")
+    needed = dummy_current(context, corner, devices["dummy"], vsg)
+    needed += gate_into(context, NMOS, corner, amp, nodes["tail"], nodes["drain"], vx)
+    needed += junction_drawn(context, corner, devices["cancel_mc"], context.vmc - vx, "d")
+    return max(needed, idle_channel(context, corner, devices["cancel_mc"]))
+
+
+def cancel_spread(context: Context, corner: str, devices: dict, vsg: float) -> float:
+    """Three sigma of what the copies return beyond the dummy's current: the
+    copies against the dummy's Mc, and the small amplifier's offset on dn."""
+    from .conveyor import amplifier_offset
+
+    copy, mc = devices["cancel_copy"], devices["cancel_mc"]
+    table = context.table(PMOS, corner, copy.w, copy.l)
+    slope = table.slope * table.ut
+    current = dummy_current(context, corner, devices["dummy"], vsg)
+    copies = current * math.sqrt(copy.sigma_vt ** 2 / 2 + mc.sigma_vt ** 2) / slope
+    step = 1e-3
+    rate = (dummy_current(context, corner, devices["dummy"], vsg + step) - current) / step
+    offset = amplifier_offset(context, devices, "cancel_amp_input")
+    return 3 * math.hypot(copies, rate * offset)
+
+
+def size_cancel_amplifier(context: Context, devices: dict) -> dict:
+    """Input pair of the dummy's amplifier. Its gate current on dn grows with
+    its area and its offset term falls with it, so we take the area where
+    their sum is least at ff and 85 C."""
+    from .conveyor import amplifier_nodes, input_vgs
+    from .leakage import gate_into
+    from .rules import shape
+
+    spec, design = context.spec, context.design
+    vx = design.vx
+    vsg = replica_vsg(context, "ff_hot", devices["chain"], spec.alpha * spec.input_min)
+    current = dummy_current(context, "ff_hot", devices["dummy"], vsg)
+    rate = (dummy_current(context, "ff_hot", devices["dummy"], vsg + 1e-3) - current) / 1e-3
+    a_vt = context.pelgrom[NMOS].a_vt
+    best = None
+    # one segment only, because a stack's inner segments sit at the source and
+    # can offset the drain segment's gate current at one corner and not at another
+    for area in [1.25 ** step for step in range(0, 40)]:
+        w, l = shape(area, design.amplifier_squares)
+        if l > MAX_FINGER_UM:
+            break
+        probe = context.device("cancel_amp_input", NMOS, w, l, design.amplifier_tail / 2,
+                               "least gate current and offset on dn", body=True)
+        trial = dict(devices, cancel_amp_input=probe)
+        nodes = amplifier_nodes(context, trial, "ff_hot", None, "cancel_amp_input")
+        gate = abs(gate_into(context, NMOS, "ff_hot", probe, nodes["tail"], nodes["drain"], vx))
+        total = gate + 3 * abs(rate) * SQRT2 * a_vt / math.sqrt(probe.area)
+        if best is None or total < best[0]:
+            best = (total, probe)
+    return {"cancel_amp_input": best[1]}

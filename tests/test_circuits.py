@@ -1,0 +1,60 @@
+import pytest
+
+from schwerpunkt.circuits import sized
+from schwerpunkt.circuits.conveyor import CANCEL_CELL, CELL as CONVEYOR, PORTS, conveyor_subcircuit
+from schwerpunkt.circuits.normalizer import normalizer_subcircuit
+from schwerpunkt.netlist import write_spice
+from schwerpunkt.sizing import SizedDevice, size_sensor
+from schwerpunkt.spec import PositionSensorSpec
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return size_sensor(PositionSensorSpec()).devices
+
+
+def _device(series=1, fingers=1):
+    return SizedDevice(name="probe", model="sg13_lv_pmos", w=10.0 * fingers, l=8.0 * series, fingers=fingers,
+                       series=series, current=1e-8, gm_over_id=30.0, vgs=0.3, sigma_vt=1e-4, rule="")
+
+
+def test_a_stack_is_drawn_as_segments_with_all_fingers():
+    segments = sized("Mx", _device(series=3, fingers=2), "d", "g", "s", "b")
+    assert [segment.name for segment in segments] == ["Mx_0", "Mx_1", "Mx_2"]
+    assert (segments[0].drain, segments[0].source, segments[-1].source) == ("d", "Mx_s1", "s")
+    assert all(segment.w == 20.0 and segment.l == 8.0 and segment.ng == 2 for segment in segments)
+    assert [segment.name for segment in sized("My", _device(), "d", "g", "s", "b")] == ["My"]
+
+
+def _terminals(cell, name):
+    device = next(item for item in cell.devices if item.name in (name, f"{name}_0"))
+    return device.drain, device.gate, device.source, device.bulk
+
+
+def test_conveyor_feeds_back_through_the_output_side(devices):
+    cell = conveyor_subcircuit(devices)
+    assert cell.name == CONVEYOR and cell.ports == PORTS
+    # the second stage inverts, so the end node must drive the mirror's output side
+    assert _terminals(cell, "Minb") == ("first", "end", "tail", "vss")
+    assert _terminals(cell, "Mina") == ("diode", "vx", "tail", "vss")
+    assert _terminals(cell, "Msecond") == ("gate", "first", "vdd", "vdd")
+    assert _terminals(cell, "Mc")[1:] == ("gate", "Mc_s1" if devices["mc"].series > 1 else "vmc", "vmc")
+
+
+def test_cancel_conveyor_takes_its_own_input_pair_and_mc(devices):
+    cell = conveyor_subcircuit(devices, cancel=True)
+    assert cell.name == CANCEL_CELL
+    mc = next(item for item in cell.devices if item.name.startswith("Mc"))
+    assert mc.w == pytest.approx(devices["cancel_mc"].w)
+
+
+def test_normalizer_pair_sits_in_a_well_on_its_tail(devices):
+    cell = normalizer_subcircuit(devices)
+    assert _terminals(cell, "M3") == ("d3", "g1", "tail", "tail")
+    assert _terminals(cell, "M4") == ("iout", "g2", "tail", "tail")
+    assert _terminals(cell, "Mn4")[:2] == ("iout", "d3")
+
+
+def test_no_multiplier_on_any_device(devices):
+    text = write_spice([conveyor_subcircuit(devices), normalizer_subcircuit(devices)], "probe")
+    assert " m=" not in text.lower()
