@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import __version__
+from . import DATA, LIMITS
 from .circuits.chain import CELL as CHAIN, chain_subcircuit
 from .kit import KitError, load_kit
 from .layout.chain import draw_chain
@@ -20,9 +21,6 @@ from .sizing import SizingError, size_sensor
 from .spec import DeviceSize, PositionSensorSpec, SpecError, load_spec
 from .tables import TableError
 
-ROOT = Path(__file__).resolve().parent.parent
-DATA = ROOT / "data"
-LIMITS = ROOT / "signoff/psd.limits.toml"
 
 
 class OutputError(Exception):

@@ -7,21 +7,21 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
+from . import DATA, LIMITS
 from .characterise import CharacteriseError, read_corners, run_deck
-from .circuits.chain import CELL as CHAIN, chain_subcircuit
+from .circuits.chain import CELL as CHAIN
 from .circuits.conveyor import CELL as CONVEYOR, conveyor_subcircuit
 from .circuits.normalizer import CELL as NORMALIZER, normalizer_subcircuit
-from .kit import KitError, kit_root
+from .kit import KitError, kit_root, load_kit, load_pelgrom
 from .netlist import NetlistError, write_spice
 from .sizing import Engine, SizingError
 from .sizing.conveyor import amplifier_nodes, mc_gate_voltage
 from .sizing.normalizer import tail_rise
-from .spec import DeviceSize, PositionSensorSpec, SpecError, load_spec
+from .spec import PositionSensorSpec, SpecError, load_spec
 from .tables import TableError, Tables
-from .kit import load_kit, load_pelgrom
 
 VOLTAGE_TOLERANCE = 0.010
 CURRENT_TOLERANCE = 0.25
@@ -230,8 +230,8 @@ def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m schwerpunkt.opcheck")
     parser.add_argument("--spec", type=Path, help="specification in TOML (default: the default sensor)")
     parser.add_argument("--netlist", type=Path, default=Path(f"build/views/{CHAIN}.spice"))
-    parser.add_argument("--data", type=Path, default=Path("data"))
-    parser.add_argument("--limits", type=Path, default=Path("signoff/psd.limits.toml"))
+    parser.add_argument("--data", type=Path, default=DATA)
+    parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--runs", type=Path, default=Path("build/opcheck"))
     arguments = parser.parse_args(argv)

@@ -12,7 +12,8 @@ from schwerpunkt.sizing import Engine
 from schwerpunkt.sizing.cancel import dummy_current
 from schwerpunkt.sizing.chain import replica_vsg
 from schwerpunkt.sizing.conveyor import amplifier_nodes, idle_channel, input_vgs
-from schwerpunkt.sizing.leakage import chain_terms, gate_drawn, gate_into, junction_drawn
+from schwerpunkt.sizing.currents import gate_drawn, gate_into, junction_drawn
+from schwerpunkt.sizing.leakage import chain_terms
 from schwerpunkt.spec import PositionSensorSpec
 from schwerpunkt.tables import Tables
 

@@ -5,7 +5,7 @@ import pytest
 
 from schwerpunkt.characterise import read_corners
 from schwerpunkt.kit import NMOS, PMOS, KitError, load_pelgrom, read_pelgrom
-from schwerpunkt.sizing import (Check, Engine, SizingError, channel_drive, floor_squares, headroom_ratio,
+from schwerpunkt.sizing import (Check, Engine, SizingError, channel_drive, floor_squares,
                                 inversion_squares, mismatch_area, overdrive, pick_worst, saturation_need, shape,
                                 size_sensor, split)
 from schwerpunkt.sizing.leakage import Leakage, node_voltages, worst_position
@@ -76,11 +76,6 @@ def test_floor_squares_at_the_limit(engine):
     table = engine.table(PMOS, "ff_hot", 10.0, 30.0)
     most = floor_squares(table, -0.15, 52.6e-12, 3.0)
     assert 1.01 * most * table.channel(-0.15) > 52.6e-12 / 3 > 0.99 * most * table.channel(-0.15)
-
-
-def test_headroom_ratio_by_hand():
-    # 100 nA over 1 nA is 100, times exp(-0.1 / 0.04) = 0.0821
-    assert headroom_ratio(100e-9, 1e-9, 0.1, 0.04) == pytest.approx(8.2085, rel=1e-4)
 
 
 @pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])

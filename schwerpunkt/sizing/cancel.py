@@ -7,7 +7,9 @@ import math
 from ..kit import NMOS, PMOS
 from ..layout.primitives import MAX_FINGER_UM
 from .chain import replica_vsg
-from .rules import SQRT2, Context, SizedDevice, channel_drive, mismatch_area, pick_worst, shape, snap_up
+from .conveyor import amplifier_nodes, amplifier_offset, idle_channel
+from .currents import gate_into, junction_drawn
+from .rules import SQRT2, Context, SizedDevice, mismatch_area, pick_worst, shape, snap_up
 
 
 def dummy_current(context: Context, corner: str, dummy: SizedDevice, vsg: float) -> float:
@@ -46,17 +48,9 @@ def size_cancel(context: Context, devices: dict) -> dict:
 
     # floor of the dummy's Mc at its idle drive
     for name in context.corners:
-        from .conveyor import idle_channel
         context.check(f"dummy Mc floor at {name}", idle_channel(context, name, mc),
                       least[name] / design.floor_ratio, "A")
     return {"cancel_mc": mc, "cancel_copy": copy}
-
-
-def copy_spread(context: Context, devices: dict, corner: str) -> float:
-    """Relative sigma of one copy's current against the dummy's Mc."""
-    copy, mc = devices["cancel_copy"], devices["cancel_mc"]
-    table = context.table(PMOS, corner, copy.w, copy.l)
-    return math.hypot(copy.sigma_vt, mc.sigma_vt) / (table.slope * table.ut)
 
 
 def cancel_offset(context: Context, devices: dict) -> float:
@@ -72,19 +66,10 @@ def cancel_offset(context: Context, devices: dict) -> float:
     return pick_worst(values)[1]
 
 
-def mc_gate(context: Context, corner: str, mc: SizedDevice, current: float) -> float:
-    """Gate voltage of an Mc carrying a current from vmc."""
-    table = context.table(PMOS, corner, mc.w, mc.l)
-    return context.vmc - channel_drive(table, current / (mc.w / mc.l))
-
-
 def cancel_delivered(context: Context, corner: str, devices: dict, vsg: float) -> float:
     """What the two copies return to the ends: the dummy's tunneling, plus the
     gate current of the small amplifier on dn, less the junction of the dummy
     Mc's drain, and never less than that Mc's idle current."""
-    from .conveyor import amplifier_nodes, idle_channel
-    from .leakage import gate_drawn, gate_into, junction_drawn
-
     vx = context.design.vx
     amp = devices["cancel_amp_input"]
     nodes = amplifier_nodes(context, devices, corner, None, "cancel_amp_input")
@@ -97,8 +82,6 @@ def cancel_delivered(context: Context, corner: str, devices: dict, vsg: float) -
 def cancel_spread(context: Context, corner: str, devices: dict, vsg: float) -> float:
     """Three sigma of what the copies return beyond the dummy's current: the
     copies against the dummy's Mc, and the small amplifier's offset on dn."""
-    from .conveyor import amplifier_offset
-
     copy, mc = devices["cancel_copy"], devices["cancel_mc"]
     table = context.table(PMOS, corner, copy.w, copy.l)
     slope = table.slope * table.ut
@@ -114,10 +97,6 @@ def size_cancel_amplifier(context: Context, devices: dict) -> dict:
     """Input pair of the dummy's amplifier. Its gate current on dn grows with
     its area and its offset term falls with it, so we take the area where
     their sum is least at ff and 85 C."""
-    from .conveyor import amplifier_nodes, input_vgs
-    from .leakage import gate_into
-    from .rules import shape
-
     spec, design = context.spec, context.design
     vx = design.vx
     vsg = replica_vsg(context, "ff_hot", devices["chain"], spec.alpha * spec.input_min)

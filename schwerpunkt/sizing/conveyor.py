@@ -6,6 +6,7 @@ import math
 
 from ..characterise import AMPLIFIER_SOURCE as BODY, thermal_voltage
 from ..kit import NMOS, PMOS
+from .currents import gate_drawn, gate_into, junction_drawn
 from .rules import (LONG, SQRT2, Context, SizedDevice, channel_drive, floor_squares, inversion_squares,
                     mismatch_area, saturation_need, shape, snap_up)
 
@@ -131,8 +132,6 @@ def regulated_top(context: Context, devices: dict, corner: str) -> float:
     """Mc's gate at the smallest end current. At 85 C Mc's drain junction, its
     gate and the input's gate current take part of that current, so Mc's
     channel carries less and its gate sits higher."""
-    from .leakage import gate_drawn, gate_into, junction_drawn
-
     vx, mc, amp = context.design.vx, devices["mc"], devices["amp_input"]
     nodes = amplifier_nodes(context, devices, corner, context.smallest_end_current)
     channel = context.smallest_end_current

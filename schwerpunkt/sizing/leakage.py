@@ -8,8 +8,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kit import NMOS, PMOS
-from ..tables import diffusion_geometry
-from .rules import Context, SizedDevice, SizingError, pick_worst
+from .cancel import cancel_delivered, cancel_spread
+from .chain import replica_vsg
+from .conveyor import amplifier_nodes, idle_channel, mc_gate_voltage
+from .currents import gate_drawn, gate_into, junction_drawn
+from .rules import Context, SizingError, pick_worst
 
 
 @dataclass(frozen=True)
@@ -33,47 +36,6 @@ class Leakage:
     def worst(self) -> float:
         """The net current with the three-sigma terms added on its own side."""
         return abs(self.net) + self.spread
-
-
-# kit currents of one device
-
-def gate_drawn(context: Context, model: str, corner: str, device: SizedDevice, source: float, drain: float,
-               gate: float) -> tuple:
-    """Tunneling current drawn out of the source and drain nodes of one device
-    (of its end segments, for a stack). What flows into the gate leaves the
-    source and drain, so the tables' gate current is taken with its sign
-    turned. Each side takes half of the channel at its own drive."""
-    parts = context.tables.gate_split(model, context.corners[corner])
-    sign = -1.0 if model == PMOS else 1.0
-    drive_source, drive_drain = sign * (gate - source), sign * (gate - drain)
-    width, length = device.w, device.l / device.series
-    return (-(0.5 * width * length * parts.area(drive_source) + width * parts.edge(drive_source)),
-            -(0.5 * width * length * parts.area(drive_drain) + width * parts.edge(drive_drain)))
-
-
-def gate_into(context: Context, model: str, corner: str, device: SizedDevice, source: float, drain: float,
-              gate: float) -> float:
-    """Current into the gate of one device, which its gate node gives up. In a
-    saturated stack the inner nodes sit near the source, so every segment but
-    the one at the drain is taken with both ends at the source."""
-    sign = -1.0 if model == PMOS else 1.0
-    table = context.tables.gate_split(model, context.corners[corner])
-    segment = device.l / device.series
-    at_source = sign * (gate - source)
-    inner = (device.series - 1) * table.current(device.w, segment, at_source, at_source)
-    return inner + table.current(device.w, segment, at_source, sign * (gate - drain))
-
-
-def junction_drawn(context: Context, corner: str, device: SizedDevice, reverse: float, which: str = "d") -> float:
-    """Current that a p+ diffusion of a pMOS draws from its node, at a reverse
-    bias of its well over the node. A reverse-biased junction gives current,
-    so this is negative."""
-    table = context.tables.junction(PMOS, context.corners[corner])
-    width = device.finger_w * device.fingers
-    source_area, drain_area, source_perimeter, drain_perimeter = diffusion_geometry(width, device.fingers)
-    if which == "d":
-        return table.current(drain_area, drain_perimeter, width, reverse)
-    return table.current(source_area, source_perimeter, width, reverse)
 
 
 # the chain in its pseudo-voltage form
@@ -115,9 +77,7 @@ def end_terms(context: Context, corner: str, devices: dict, current: float | Non
     its drain, and the junctions of Mc's drain and of the cancellation copy,
     whose wells sit at vmc. An idle end (current None) has Mc's gate at the
     top of the amplifier's output."""
-    from .conveyor import amplifier_nodes, mc_gate_voltage
-
-    design, vx = context.design, context.design.vx
+    vx = context.design.vx
     mc, amp = devices["mc"], devices["amp_input"]
     nodes = amplifier_nodes(context, devices, corner, current)
     total = gate_into(context, NMOS, corner, amp, nodes["tail"], nodes["drain"], vx)
@@ -130,9 +90,6 @@ def end_terms(context: Context, corner: str, devices: dict, current: float | Non
 
 
 def leakage_at(context: Context, corner: str, devices: dict, spot: int) -> Leakage:
-    from .cancel import cancel_delivered, cancel_spread
-    from .chain import replica_vsg
-
     spec = context.spec
     chain = devices["chain"]
     table = context.table(PMOS, corner, chain.w, chain.l)
@@ -147,7 +104,6 @@ def leakage_at(context: Context, corner: str, devices: dict, spot: int) -> Leaka
     for current in (first, last):
         ends += end_terms(context, corner, devices, current if current > 0 else None)
         if current <= 0:
-            from .conveyor import idle_channel
             idle -= idle_channel(context, corner, devices["mc"])
     return Leakage(spot=spot, chain_gate=gate, chain_junction=junction,
                    cancel=-cancel_delivered(context, corner, devices, vsg), ends=ends, idle=idle,

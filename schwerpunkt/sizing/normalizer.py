@@ -11,7 +11,7 @@ from .rules import Context, channel_drive, inversion_squares, mismatch_area, pic
 def tail_need(context: Context, tail, corner: str) -> float:
     """VSD that the tail source needs to stay saturated at a corner."""
     table = context.table(PMOS, corner, tail.w, tail.l)
-    return saturation_need(table, tail.current / (tail.w / tail.l))
+    return saturation_need(table, tail.current / (tail.w / tail.l), context.design.saturation_ut)
 
 
 def tail_rise(context: Context, corner: str, pair_w: float, pair_l: float, mc, end: float | None = None,

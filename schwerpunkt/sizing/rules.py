@@ -51,7 +51,6 @@ class Design:
     leakage_limit: float = 20e-12
     idle_drive: float = 0.2
     narrow_width: float = 1.0
-    tail_saturation_ut: float = 4.0
     amplifier_tail: float = 200e-9
     strong_gm_over_id: float = 8.0
     tail_gm_over_id: float = 20.0
@@ -78,7 +77,6 @@ class SizedDevice:
     sigma_vt: float
     rule: str
     body: bool = False
-    fixed_drive: bool = False
     count: int = 1
 
     @property
@@ -127,11 +125,6 @@ def split(total: float) -> tuple:
     return count, snap_up(total / count)
 
 
-def drain_width(finger_w: float, fingers: int) -> float:
-    """Width of the drain diffusions: neighbouring fingers share one."""
-    return finger_w * math.ceil(fingers / 2)
-
-
 def mismatch_area(a_vt: float, sigma_vt: float) -> float:
     if sigma_vt <= 0:
         raise SizingError("a mismatch limit must be positive")
@@ -146,12 +139,6 @@ def inversion_squares(table, current: float, fraction: float) -> float:
 def floor_squares(table, drive: float, smallest: float, ratio: float) -> float:
     """Greatest W/L whose channel current at the idle drive is a ratio below the smallest current."""
     return smallest / ratio / table.channel(drive)
-
-
-def headroom_ratio(ib: float, smallest_input: float, room: float, slope_ut: float) -> float:
-    """Least W/L of the translinear pair over Mc's: the tail sits nUT ln((Ib/S3)/(Imin/Sc))
-    above the Mc rail, and it must stay within the room left under vdd."""
-    return (ib / smallest_input) * math.exp(-room / slope_ut)
 
 
 def channel_drive(table, current_per_square: float) -> float:
@@ -246,22 +233,20 @@ class Context:
     def smallest_end_current(self) -> float:
         return self.spec.input_min / self.spec.chain_devices
 
-    def device(self, name: str, model: str, w: float, l: float, current: float | None, rule: str,
-               drive: float | None = None, body: bool = False) -> SizedDevice:
-        """A device at its current at tt, 27 C, or at a fixed drive when current is None."""
+    def device(self, name: str, model: str, w: float, l: float, current: float, rule: str,
+               body: bool = False) -> SizedDevice:
+        """A device at its current at tt, 27 C."""
         fingers, finger_w = split(w)
         series, segment_l = split(l)
         table = self.table(model, "tt", finger_w * fingers, segment_l * series, body)
         squares = (finger_w * fingers) / (segment_l * series)
-        if current is None:
-            current = squares * table.channel(drive) + drain_width(finger_w, fingers) * table.junction_per_um
         per_square = current / squares
         coefficient: Pelgrom = self.pelgrom[model]
         return SizedDevice(name=name, model=model, w=snap(finger_w * fingers), l=snap(segment_l * series),
                            fingers=fingers, series=series, current=current,
                            gm_over_id=table.gm_over_id_at(per_square), vgs=table.drive_at(per_square),
                            sigma_vt=coefficient.a_vt / math.sqrt(finger_w * fingers * segment_l * series),
-                           rule=rule, body=body, fixed_drive=drive is not None)
+                           rule=rule, body=body)
 
     def share(self, name: str) -> float:
         """A contributor's share, scaled so that the whole budget meets the target exactly."""

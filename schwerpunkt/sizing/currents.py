@@ -1,0 +1,46 @@
+"""Gate and junction currents of one sized device at its real bias."""
+
+from __future__ import annotations
+
+from ..kit import PMOS
+from ..tables import diffusion_geometry
+from .rules import Context, SizedDevice
+
+
+def gate_drawn(context: Context, model: str, corner: str, device: SizedDevice, source: float, drain: float,
+               gate: float) -> tuple:
+    """Tunneling current drawn out of the source and drain nodes of one device
+    (of its end segments, for a stack). What flows into the gate leaves the
+    source and drain, so the tables' gate current is taken with its sign
+    turned. Each side takes half of the channel at its own drive."""
+    parts = context.tables.gate_split(model, context.corners[corner])
+    sign = -1.0 if model == PMOS else 1.0
+    drive_source, drive_drain = sign * (gate - source), sign * (gate - drain)
+    width, length = device.w, device.l / device.series
+    return (-(0.5 * width * length * parts.area(drive_source) + width * parts.edge(drive_source)),
+            -(0.5 * width * length * parts.area(drive_drain) + width * parts.edge(drive_drain)))
+
+
+def gate_into(context: Context, model: str, corner: str, device: SizedDevice, source: float, drain: float,
+              gate: float) -> float:
+    """Current into the gate of one device, which its gate node gives up. In a
+    saturated stack the inner nodes sit near the source, so every segment but
+    the one at the drain is taken with both ends at the source."""
+    sign = -1.0 if model == PMOS else 1.0
+    table = context.tables.gate_split(model, context.corners[corner])
+    segment = device.l / device.series
+    at_source = sign * (gate - source)
+    inner = (device.series - 1) * table.current(device.w, segment, at_source, at_source)
+    return inner + table.current(device.w, segment, at_source, sign * (gate - drain))
+
+
+def junction_drawn(context: Context, corner: str, device: SizedDevice, reverse: float, which: str = "d") -> float:
+    """Current that a p+ diffusion of a pMOS draws from its node, at a reverse
+    bias of its well over the node. A reverse-biased junction gives current,
+    so this is negative."""
+    table = context.tables.junction(PMOS, context.corners[corner])
+    width = device.finger_w * device.fingers
+    source_area, drain_area, source_perimeter, drain_perimeter = diffusion_geometry(width, device.fingers)
+    if which == "d":
+        return table.current(drain_area, drain_perimeter, width, reverse)
+    return table.current(source_area, source_perimeter, width, reverse)
