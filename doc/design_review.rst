@@ -42,9 +42,10 @@ that test belongs to a part that is not built yet, the row says so.
      - A chain line of 0.18 % sigma is added, which asks for a gate area
        W L of about 16 um2 or more per chain device. The other lines are
        rebalanced (B2, B3).
-     - Sizing test ``test_review_o2_b3_offset_budget_includes_the_chain``.
-       The chain comes out at 8.1 by 3.2 um (25.6 um2) in the sizing
-       report. Planned: the ``offset`` row. Not built yet.
+     - Sizing test ``test_offset_budget_meets_its_target``. Since the
+       change of the plan the chain line is 0.21 %, and the chain comes out
+       at 3.955 by 4.83 um (19.1 um2) in the sizing report. Planned: the
+       ``offset`` row. Not built yet.
    * - O3
      - The subcell table listed 20 pseudo-resistors, while every formula
        counts 19. Built with 20, the split input gives I2 / I = 0.475, an
@@ -52,8 +53,9 @@ that test belongs to a part that is not built yet, the row says so.
      - serious
      - The chain has 19 devices between nodes 1 and 20, and those two nodes
        are the conveyor ends.
-     - Netlist test of ``psd_chain`` counting 19 pMOS and 20 node pins.
-       Planned: numpy model against simulation. Not built yet.
+     - Netlist test ``test_nineteen_chain_pmos_and_one_replica`` counts 19
+       chain pMOS and the replica between 20 node pins. Planned: numpy model
+       against simulation. Not built yet.
    * - O4
      - With the ``step`` rows only stretch, an oscillating sensor would pass
        every binding row, because all of them are operating points.
@@ -69,8 +71,10 @@ that test belongs to a part that is not built yet, the row says so.
      - moderate
      - vx is lowered to about 0.7 V. The amplifier is specified by its output
        range, from the lowest gate voltage of Mc at 10 nA (ss, 0 C) up to vdd.
-     - Planned: amplifier output-range bench at ss, 0 C and ff, 85 C. Not
-       built yet.
+     - Sizing checks ``amplifier output reaches Mc`` at every corner
+       (``test_review_a1_amplifier_saturated_over_its_range_at_every_corner``)
+       and ``make opcheck`` of the core at ss, 0 C and ff, 85 C. Planned:
+       amplifier output-range bench. Not built yet.
    * - L1
      - The conflict of O1, shown on a full core with the replica bias. With
        Mc at W/L 0.06, nl_rms is 2.13 to 2.41 % and nl_peak 3.89 to 4.39 % at
@@ -89,10 +93,11 @@ that test belongs to a part that is not built yet, the row says so.
        diffusion on the chain and end nodes counted. A matched sink on each
        end node keeps both conveyors in regulation at the end positions, and
        its mismatch is a line of the offset budget.
-     - Sizing checks ``sink over leakage and idle Mc`` at every corner,
-       which sum the junctions and gate current on an end node. They fail
-       at six corners for a zero-drive sink (listed miss, second review
-       S2). Planned: ``position`` rows at 1 nA, ff, 85 C. Not built yet.
+     - The sink was dropped with the change of the plan (C2 below). Zero end
+       current is a case of the leakage rule, which counts every diffusion on
+       the chain and end nodes (``test_review_c1_leakage_within_limit_at_every_corner``,
+       a listed miss at 85 C). Planned: ``position`` rows at 1 nA, ff, 85 C.
+       Not built yet.
    * - L3
      - ngspice returned non-solutions without an error. At ss, 0 C a
        transient-op fallback put the chain at 1.49 V with 2.5 mA from the
@@ -137,8 +142,10 @@ that test belongs to a part that is not built yet, the row says so.
        same core stayed within 0.77 % r.m.s. and 2.06 % peak (ss 0 C and
        tt 27 C at 10 nA, tt, ff and ss 85 C at 1 nA).
      - As O1. The floor rule counts the drain junction, and the hand check
-       ``test_mc_floor_against_zero_drive_at_ff_hot`` holds the sized Mc to
-       its simulated current at zero drive.
+       ``test_audit_4_idle_mc_gate_current`` holds the current that an idle
+       Mc puts into its end node at ff, 85 C to ngspice within 25 %. Its
+       channel part alone reads six times low (listed miss
+       ``test_idle_mc_channel_against_simulation``).
    * - B2
      - The 0.35 % share of the conveyor amplifiers needs input devices of at
        least 505 um2 (pMOS) or 1588 um2 (nMOS). These inject 14 to 50 pA
@@ -150,10 +157,13 @@ that test belongs to a part that is not built yet, the row says so.
        injection, and alpha is lowered from 8 to 6. The end sinks of L2 are
        larger than the injection, which then acts as a common gain term.
        Budget shares move to the low-impedance devices (the plan, Sizing).
-     - Sizing test ``test_review_b2_injection_within_limit`` (6.5 pA at
-       ff, 85 C in the sizing report, against a third of the smallest end
-       current). Planned: ``position`` rows at 1 nA, ff, 85 C. Not built
-       yet.
+     - The input's gate current is a term of the leakage rule, taken in its
+       real bias (A1 below) and held to ngspice by
+       ``test_amplifier_input_gate_current_against_simulation``. Before that,
+       the sizing test ``test_review_b2_injection_within_limit`` read 6.5 pA at
+       ff, 85 C, against a third of the smallest end current, from a bias
+       that held the source at the bulk. Planned: ``position`` rows at 1 nA,
+       ff, 85 C. Not built yet.
    * - B3
      - The budget left out the chain (0.48 % sigma at 27 C and 0.53 % at
        0 C over 200 samples, W = 1 um, L = 2 um), which gave 2.23 % at three
@@ -162,8 +172,7 @@ that test belongs to a part that is not built yet, the row says so.
      - serious
      - A chain line is added (W = 2 um, L = 4 um gave 0.27 % sigma in the
        same run), and the design target becomes 1.5 % at three sigma.
-     - Sizing test ``test_review_o2_b3_offset_budget_includes_the_chain``,
-       and the hand check ``test_pelgrom_pair_against_forty_samples`` (one
+     - Sizing test ``test_offset_budget_meets_its_target``, and the hand check ``test_pelgrom_pair_against_forty_samples`` (one
        pair, 40 fixed-seed mismatch samples against Pelgrom's law). Planned:
        the ``offset`` row. Not built yet.
    * - B4
@@ -256,9 +265,10 @@ for that part and the rows that will cover it stand on the pending list.
        junction and gate leakage of the end node (short by 0.9 to 43 pA at six
        of seven corners), so the conveyor needs another way to hold an idle
        end, for example a sinking output device on a rail above ground.
-     - Study ``end_sink_gain.py``. Sizing checks ``sink over leakage and
-       idle Mc`` (listed miss ``test_sink_covers_the_leakage_at_every_corner``).
-       Not built yet (pending ``psd:spec:nl_rms`` and ``psd:spec:nl_peak``).
+     - Study ``end_sink_gain.py``. The plan then dropped the end sinks (C2
+       below), and their sizing checks and listed miss went with them. The
+       ``transfer`` rows that see this error are not built yet (pending
+       ``psd:spec:transfer_rms`` and ``psd:spec:transfer_peak``).
    * - S3
      - The sensor gives a current into a held 0.6 V, while the SAR ADC
        samples a voltage. No current-to-voltage stage, input range or full
@@ -271,3 +281,153 @@ for that part and the rows that will cover it stand on the pending list.
        that LSB, and the sensor is benched with that load.
      - No run needed (the plan states neither). Not built yet (pending
        ``sar.comparator`` and ``sar.unit_cap``).
+
+Change of the plan
+------------------
+
+The second review's cases, a leakage study of the chain and an audit of the
+landed sizing changed the plan: the chain's n-well moved to vx, the end sinks
+went, the chain's gate tunneling is cancelled, a lag enters the vg loop, and
+the readout was added. The findings of that round and of the review of its
+fixes are below, with what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - With the chain's n-well at vdd, about 25 pA leaks per diffusion at
+       ff, 85 C (934 pA over the chain), and a 1 nA spot on node 10 leaves
+       the conveyors sinking 0.13 nA.
+     - serious
+     - The well is on its own pin, driven from vx, and the replica sits in
+       it (``psd_chain``). A leakage rule holds the net leakage of the chain
+       and both end nodes at 1 nA to 20 pA at every corner, from the gate
+       and junction currents of each device at its real bias.
+     - ``test_audit_1_chain_leakage_against_simulation`` (I1 + I2 at ff,
+       85 C for a spot on node 10 and node 20, with and without the
+       cancellation, within 4 pA of ngspice). The rule holds at four corners
+       (``test_review_c1_leakage_within_limit_at_the_cold_and_typical_corners``)
+       and fails at the three corners at 85 C by 34 to 79 pA, so
+       ``psd.leakage:chain_well`` stays pending (listed miss
+       ``test_review_c1_leakage_within_limit_at_every_corner``, the leakage
+       study in ``studies/leakage_residual``).
+   * - C2
+     - End sinks above the end-node leakage add twice their current to
+       I1 + I2, which the line-fitted rows do not see.
+     - serious
+     - No end sinks. The ``transfer`` rows hold the output to the ideal
+       ratio.
+     - The sinks, their budget line, checks and listed miss are gone from
+       the sizing. Planned: ``transfer`` rows. Not built yet.
+   * - C3
+     - The vg loop oscillates or latches with real node capacitance.
+     - serious
+     - A lag in the copy path, and the ``step`` bench with ``cpd``.
+     - Not built yet (pending ``psd.loop:vg_lag``).
+   * - C4
+     - The ADC samples a voltage, and the sensor gives a current.
+     - serious
+     - A transimpedance readout with ratiometric references.
+     - Not built yet (pending ``sar.readout``).
+   * - R1
+     - With the well at vx, the chain's gate tunneling is 63 to 80 pA at
+       ff, 85 C and 1 nA, and no chain shape meets a 20 pA bound with the
+       area that the offset needs.
+     - serious
+     - A dummy gate area equal to the chain's, on a node that a small
+       conveyor holds at vx, and two half copies that return its current to
+       the ends. The chain takes a near-square shape (W/L 0.82, the widest
+       that the replica's floor of 50 allows).
+     - The sizing gives the dummy, the copies and the small amplifier
+       (sizing report). ``test_audit_1_chain_leakage_against_simulation``
+       with the cancellation: -35.4 pA simulated against -33.6 pA from the
+       sizing for node 10, -1.1 pA against 0.0 pA for node 20. The
+       cancellation returns the chain's gate current within 4 pA at every
+       corner in the sizing report.
+   * - R2
+     - A lag at a scaled-down current puts an nMOS diode below its own
+       zero-drive current.
+     - serious
+     - A gm-C follower in the pMOS domain. Every diode-connected device
+       stays 50 times above its zero-drive current.
+     - The replica's floor of 50 is a sizing check
+       (``test_chain_is_near_square_within_the_replica_floor``). The lag is
+       not built yet (pending ``psd.loop:vg_lag``).
+   * - R3
+     - References at exactly plus and minus R Ib clip the end positions.
+     - moderate
+     - References span 17/16 of the range.
+     - Not built yet (pending ``sar.readout``).
+   * - R4
+     - The loop has a second DC state with the chain off, and a sweep can
+       land on it.
+     - serious
+     - A start-up path, and every bench refuses a point with I1 + I2 below
+       0.9 of the input.
+     - Not built yet (pending ``psd.loop:vg_lag`` and the benches).
+   * - A1
+     - The amplifier input's VGS was taken with the source at the bulk, and
+       its strong-inversion loads left the input pair in triode.
+     - serious
+     - The amplifier is sized in its real bias, with every device saturated
+       by its overdrive plus 4 UT over the range that regulation needs, at
+       every corner. A five-transistor stage cannot do it at 1.2 V (the
+       amplifier study in ``studies/conveyor_headroom``: -3 to -48 mV of
+       margin, and 4 to 10 mV between the two ends for its gain of 30 to
+       40), so it is a two-stage amplifier: a five-transistor first stage
+       with weak-inversion loads, and a pMOS common-source second stage.
+     - ``test_audit_2_amplifier_input_vgs_in_its_real_bias`` and
+       ``test_review_a1_amplifier_saturated_over_its_range_at_every_corner``,
+       and ``make opcheck`` (both ends within 50 uV of vx in circuit). The
+       conveyor loop with this amplifier is unstable without compensation
+       and needs 50 pF to reach 45 degrees (the loop study in
+       ``studies/conveyor_loop``), which is an open finding for review.
+   * - A2
+     - An idle Mc with its gate at vdd puts current into its end node.
+     - moderate
+     - Counted in the leakage rule. A clamp below vdd was studied and does
+       not help: only the drain edge's part (10.6 pA at ff, 85 C) reaches the
+       end node, and a lower gate lets more channel current through.
+     - ``test_audit_4_idle_mc_gate_current``.
+   * - A3
+     - opcheck re-created the characterisation bias, so a factor of 2 in a
+       rule passed it. The chain's gate current, scaled by area from one
+       table, was 2.5 to 2.8 times low.
+     - serious
+     - opcheck runs the chain, both conveyors and the normalizer together in
+       the bias that they give each other. Gate and junction currents come
+       from tables split into area and edge parts.
+     - ``test_audit_5_opcheck_catches_a_factor_of_two`` and
+       ``test_audit_3_gate_current_of_the_actual_geometry``.
+
+Audit of the landed sizing
+--------------------------
+
+Each finding of the audit has a test that fails on the sizing as it had
+landed and passes now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Finding
+     - Test
+   * - The chain's inner nodes leak about 25 pA per diffusion at ff, 85 C,
+       and no rule counted them.
+     - ``tests/test_hand_checks.py::test_audit_1_chain_leakage_against_simulation``
+   * - The input's VGS is 0.084 V (tt) and 0.144 V (ss, 0 C) with the body
+       effect, not 0.012 V.
+     - ``tests/test_hand_checks.py::test_audit_2_amplifier_input_vgs_in_its_real_bias``
+   * - The chain's gate current scaled by area is 2.5 to 2.8 times low.
+     - ``tests/test_tables.py::test_audit_3_gate_current_of_the_actual_geometry``
+   * - An idle Mc puts gate current into its end node, and no rule counted it.
+     - ``tests/test_hand_checks.py::test_audit_4_idle_mc_gate_current``
+   * - opcheck cannot catch a wrong rule or a wrong bias.
+     - ``tests/test_hand_checks.py::test_audit_5_opcheck_catches_a_factor_of_two``
+

@@ -12,30 +12,22 @@ a change, and they gate nothing until the part that they test is mended.
    * - Case
      - What fails
      - Where it is mended
-   * - ``tests/test_sizing.py::test_sink_covers_the_leakage_at_every_corner``
-     - A pMOS end sink held at zero drive, sized at ff and 85 C, falls short
-       of the junction and gate leakage into the end node at the six other
-       corners (by 0.9 pA at ss, 0 C up to 43 pA at ss, 85 C, sizing report
-       of ``make report``). The channel current of the sink and the junction
-       leakage change differently with process and temperature.
-     - The conveyor, whose idle end needs another circuit (second review,
-       case S2)
-   * - ``tests/test_sizing.py::test_chain_gate_current_within_limit``
-     - At the smallest input (6 nA per chain device) the gate current of the
-       19 chain gates is 18 to 57 pA at five corners, above a third of the
-       smallest end current (17.5 pA). It is drawn evenly from the chain
-       nodes, so it acts as a gain error at 1 nA.
-     - The chain size (a wider device lowers its VSG) or the bias of vg
-   * - ``tests/test_hand_checks.py::test_amplifier_injection_against_simulation``
-     - The sizing estimates the gate current of the amplifier input from a
-       table taken with source and drain tied, half of the area at VGS and
-       half at VGD. For the sized input device at ff and 85 C it gives
-       6.5 pA where ngspice gives 1.7 pA in the real bias. The estimate
-       errs on the safe side, but it misses the hand-check tolerance.
-     - The gate table (a second drain voltage) or the estimate
-   * - The ``step`` bench behind the ``settled`` row (not written yet)
-     - A study of the vg loop shows that the peak-to-peak figure alone reads
-       0.05 % on a sensor whose loop has latched, so the row can pass a dead
-       sensor.
-     - The ``step`` bench, which must also compare the final value of each
-       window with the operating point
+   * - ``tests/test_sizing.py::test_review_c1_leakage_within_limit_at_every_corner``
+     - The net leakage of the chain and both end nodes at 1 nA is 54 to
+       99 pA at the three corners at 85 C, against the sizing's bound of
+       20 pA (sizing report of ``make report``). It is met at the other four
+       corners. The drain junction of Mc in its well at vmc, the chain's own
+       junctions and the input device's gate current all give current to
+       the chain, and none of them is set by a size that the engine can
+       change.
+     - An architecture change, for review first (the leakage study in
+       ``studies/leakage_residual``)
+   * - ``tests/test_hand_checks.py::test_idle_mc_channel_against_simulation``
+     - The channel current of an idle Mc (gate at vdd, ff, 85 C) reads
+       0.40 pA from the tables where ngspice gives 2.58 pA. The drain-current
+       tables hold the drain 0.6 V below the source, where junction leakage
+       and gate-induced drain leakage hide the channel below zero drive, so
+       the sizing extrapolates from zero drive with the weak-inversion slope.
+       The whole current that an idle Mc puts into its end node is still
+       within 6 % of ngspice, because its junction and gate current dominate.
+     - A drain-current table at the idle Mc's own drain voltage

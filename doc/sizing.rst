@@ -1,93 +1,196 @@
 Sizing
 ======
 
-We size every device of the position sensor from tables and equations. No
-simulation runs inside the sizing loop. ngspice is used twice, before and
-after: ``make data`` characterises unit devices into ``data/``, and
-``make opcheck`` holds the sized devices and the chain cell to ngspice
-operating points at tt, 27 C. The figures of the default sensor are in the
-generated sizing report (``doc/sizing_report.rst``, written by
-``make report``).
+We size every device of the position sensor from tables and equations, and
+no simulation runs inside the sizing. ngspice is used before and after it:
+``make data`` characterises unit devices into ``data/``, and ``make opcheck``
+and the hand checks in ``tests/test_hand_checks.py`` hold the result to
+ngspice in the bias that the circuit gives each device. The figures of the
+default sensor are in the generated sizing report (``doc/sizing_report.rst``,
+written by ``make report``), and ``python3 -m schwerpunkt.sizing --spec FILE``
+sizes another specification.
+
+The engine is split by block (``schwerpunkt/sizing/``): ``chain.py``,
+``cancel.py``, ``conveyor.py``, ``normalizer.py`` and ``bias.py`` size their
+devices, ``leakage.py`` and ``currents.py`` hold the leakage rule and the
+kit's currents of one device, ``rules.py`` holds the rules that every block
+shares, and ``sensor.py`` sizes the whole sensor and writes the report.
 
 Tables
 ------
 
-Each table is one device size at one corner of the specification, swept in
-saturation (VDS of 0.6 V in magnitude) from 0.4 V below the source to the supply. It
-gives the current per square and gm/ID against the gate drive. The low end
-of the sweep shows only the drain junction, which gives the junction leakage
-per um of width. The sizes are W of 1 and 10 um against L of 2, 5, 10, 30 and
-100 um for both device types, with lengths above 10 um drawn as series
-stacks as the layout draws them. One more pMOS table puts the source 0.5 V
-below the n-well, as a chain device sits (source at vx, well at vdd). The
-sizing takes the table nearest in W and L on a log scale. We need that many
-sizes because this process does not scale. In an earlier ``make opcheck`` run
-with a single 10 by 10 um table per device type, the W = 0.66 um,
-L = 132 um output mirror came out 38 mV away from its predicted VGS.
+Each drain-current table is one device size at one corner of the
+specification, swept in saturation (VDS of 0.6 V in magnitude) from 0.4 V
+below the source to the supply. It gives the current per square and gm/ID
+against the gate drive. The sizes are W of 1 and 10 um against L of 2, 5,
+10, 30 and 100 um for both device types, with lengths above 10 um drawn as
+series stacks as the layout draws them, and the engine takes the table
+nearest in W and L on a log scale. Two more nMOS tables (W = 10 um,
+L = 2 and 5 um) put the source 0.6 V above the substrate, as the conveyor's
+input pair sits. We interpolate between them and the tables with the source
+at the bulk with the square-root law of the body effect, and iterate the
+source voltage. At tt the input's VGS at 100 nA is then 0.12 V, where the
+source at the bulk gives 0.012 V.
 
-The gate current tables hold source and drain at the end-node voltage
-(0.7 V) and the bulk at its rail, and sweep the gate.
+Next to them, ``make data`` writes two leakage tables per corner. Both are
+signed, with positive current flowing into the device terminal. The gate
+table comes from two W = 10 um devices, 10 um and 1 um long, with source and
+drain tied, and splits their gate current into an area part per um2 and an
+edge part per um of width of one overlap edge. A device draws half its area
+part at the source drive and half at the drain drive, plus one edge at each.
+For a saturated input device this comes within 3 % of ngspice at four
+corners, where the channel at the mean of the two drives got the sign wrong
+at tt. The pMOS table has its well at its source and the nMOS table its
+source 0.6 V above the substrate, as they sit in the sensor. For a chain
+device of 8.105 by 3.155 um at VSG = 0.2 V and ff, 85 C the table gives
+11.15 pA where ngspice gives 11.13 pA, and the area scaling of one 10 by
+10 um table gave 3.1 pA.
+
+The junction table gives the leakage of a p+ diffusion in n-well from 50 mV
+forward to 0.6 V reverse. In this kit nearly all of it flows at the
+diffusion's edge along the gate, which is W long for the source and for the
+drain whatever the finger count, so the table has a gate-edge part next to
+its area and perimeter parts. The area and perimeter come from the kit's own
+formula for a device drawn with ``as = 0``.
 
 The Pelgrom coefficients are read from the kit's mismatch library when the
 engine runs (sigma of VT per device is A_VT / sqrt(W L)).
 
-Rules
------
+Saturation
+----------
+
+A device is saturated with margin when its drain-source voltage exceeds its
+overdrive plus 4 UT, with the overdrive taken as 2 / (gm/ID) less its
+weak-inversion value 2 n UT. In weak inversion that is 4 UT, and in strong
+inversion it is close to VGS - VT plus 1.4 UT. The conveyor amplifier and
+the normalizer's tail are held to it at every corner.
+
+Blocks
+------
 
 =============== ===================================================================
-Rule            Statement
+Block           Rules
 =============== ===================================================================
-Mismatch        W L is at least (A_VT / sigma_VT)^2, with sigma_VT from the
-                device's share of the offset budget. The shares of the plan
-                are scaled so that their root sum of squares is exactly
-                0.5 % (1.5 % at three sigma).
-Inversion       At its largest current at ss, 0 C, gm/ID of Mc, M3/M4 and the
-                replica stays above 0.85 of its peak. This sets the least W/L.
-Floor           The channel current of Mc at its idle drive (gate at vdd,
-                source on vmc 0.2 V lower) at ff, 85 C is at most a third of
-                the smallest end current (1 nA / 19). This sets the greatest
-                W/L. Below zero drive the channel is extrapolated with the
-                weak-inversion slope, because the table there shows the
-                junction only.
-Headroom        The translinear tail sits n UT ln((Ib / S34) / (Imin / Sc))
-                above vmc, and must stay 4 UT under vdd at ff, 85 C. This sets
-                the least ratio of the W/L of M3/M4 over that of Mc.
-Injection       The gate current of the amplifier input on the end node, half
-                of its area at VGS and half at VGD, at ff, 85 C, is at most a
-                third of the smallest end current. The same bound is checked
-                for the 19 chain gates at the smallest input, at every corner.
-Sink            The end sink, a pMOS held at zero drive, must exceed the
-                junction and gate leakage into its end node by more than the
-                idle current of Mc, and by no more than a third of the
-                smallest end current, at every corner.
-Strong          Mirrors, loads and tails run at gm/ID = 8 at tt, 27 C, with
-                the area from their share of the budget.
-Model range     Every finger is at most 10 um wide and every segment at most
-                10 um long.
+Chain           The gate area comes from the chain's share of the offset budget
+                (0.21 % sigma) at U for the cold corners. The shape is square
+                unless the replica's floor asks for a narrower device: the
+                replica is diode-connected, so its zero-drive current must stay
+                50 times below the smallest current that it carries (6 nA at
+                1 nA), which at ff, 85 C gives W/L = 0.82. A square device
+                tunnels least for its area.
+Cancellation    The dummy has the chain's 19 devices with source and drain on
+                the node dn. Two copies of the dummy's Mc return its current to
+                the ends. Their mismatch moves the output by
+                25 Icancel e / Iin percent of the span, which sets their area
+                from a share of 0.05 %. Their drains sit on the end nodes in
+                wells at vmc, where junction leakage grows with W, so they are
+                1 um wide and take their area in length. The dummy's Mc is two
+                copies wide. The small amplifier on dn has the conveyor's
+                topology with an input pair whose area minimises its gate
+                current plus its offset times the dummy current's slope.
+Mc              Weak inversion at 10 nA at ss, 0 C (gm/ID at 0.85 of its peak)
+                sets the least W/L. Its idle current with the gate at vdd,
+                0.2 V above its source on vmc, must stay a third below the
+                smallest end current at ff, 85 C, which sets the greatest.
+                The area comes from its share.
+Amplifier       A five-transistor first stage with an nMOS input pair near
+                VGS = 0 and pMOS loads in weak inversion, and a pMOS
+                common-source second stage that drives Mc's gate. The end node
+                drives the input on the mirror's output side, because the
+                second stage inverts. The input area comes from the
+                amplifier's share at W/L = 10, the loads' area from the share
+                left to them, referred to the input by the ratio of gm/ID, and
+                the second stage runs at the loads' current density, so that
+                the first stage sits balanced. Every device must be saturated
+                with margin while Mc's gate moves from its value at 10 nA to
+                its value at the smallest end current, with the junction and
+                gate currents at the end node taken off Mc's share.
+Normalizer      The tail source runs at gm/ID = 20, so that its saturation
+                voltage fits under the translinear pair. The tail sits
+                n UT ln((Ib / S34) / (Iin / Sc)) above vmc whatever the
+                position, so the pair's W/L rises until the tail source keeps
+                its margin at the smallest input at every corner. The output
+                mirror runs at gm/ID = 8 with the area of its share.
+Bias            Mirrors at gm/ID = 8 from iref.
 =============== ===================================================================
 
-Choices
--------
+Every finger is at most 10 um wide and every segment at most 10 um long. A
+length that rounds just past one segment is held at one segment, with the
+width raised to keep the area.
 
-The rules start from a few choices, kept in the ``Design`` dataclass: vx at
-0.7 V, the vmc rail 0.2 V below vdd, a 200 nA tail in each conveyor
-amplifier, an input pair of W/L = 40 so that it runs near VGS = 0, and a
-quarter of the amplifier's offset variance given to its loads. The copies of
-Mc that feed the replica have alpha times its W/L but only one segment of
-its length, because their mismatch moves only alpha.
+Offset budget
+-------------
+
+The shares are scaled so that their root sum of squares is exactly 0.5 %
+(1.5 % at three sigma), with U = n UT at the cold corners.
+
+=================================== ============================= ========
+Contributor                         Offset in percent of span     Share
+=================================== ============================= ========
+End voltages of the two amplifiers  100 (alpha / 19) dV / UT      0.38 %
+Chain devices                       100 (sqrt(18) / 38) dVT / U   0.21 %
+Mc pair                             100 dVT / (4 U)               0.18 %
+Translinear pair                    100 dVT / (4 U)               0.13 %
+Output mirror                       100 dI / (2 Ib)               0.12 %
+Cancellation copies                 25 Icancel e / Iin            0.05 %
+=================================== ============================= ========
+
+Leakage rule
+------------
+
+At the smallest input (1 nA), the net current that the chain and both end
+nodes draw from the conveyors or give to the input must stay within 20 pA at
+every corner, for the worst of the 20 input positions. The engine builds it
+from these terms, each at the real voltages of its nodes:
+
+* the chain's node voltages, from the chain's linear form in
+  exp(-(vx - v) / UT) with the ends at vx and each device carrying alpha
+  times the input when saturated,
+* the gate current of every chain device at its own VSG and VDG,
+* the junctions of every chain diffusion at its drop below vx,
+* the dummy's current returned by the copies, with the small amplifier's
+  gate current and the junction of the dummy Mc's drain on dn,
+* at each end node, the input device's gate current in its real bias, Mc's
+  gate current at its drain, and the junctions of the drains of Mc and of
+  the copy in their wells at vmc,
+* at an idle end, Mc's channel and gate current with its gate at vdd,
+* and, added on the worst side, three sigma of the copies' mismatch and of
+  the small amplifier's offset.
+
+In ``make test`` (the hand checks), the rule's chain terms at ff, 85 C came
+within 4 pA of ngspice: 32.3 pA predicted against 28.8 pA simulated for a
+spot on node 10, 65.9 pA against 62.6 pA for node 20, and -33.6 pA against
+-35.4 pA and 0.0 pA against -1.1 pA with the cancellation. The rule holds at
+the four corners at 27 C and below and fails at the three at 85 C, where the
+drain junctions of Mc, the chain's own junctions and the input device's gate
+current give 54 to 99 pA to the chain. That case is a listed miss, and the
+leakage study in ``studies/leakage_residual`` takes it apart for review.
+
+Operating-point check
+---------------------
+
+``make opcheck`` simulates the chain cell, both conveyors and the normalizer
+together, with ideal references only where the bias cell will sit: vx on the
+well and the amplifiers' reference, vmc, the replica fed with alpha times the
+input, and the tails mirrored from ideal currents. The input is on node 5,
+so that the two end currents differ by 15 to 4. It runs 10 nA and 1 nA at
+tt, 27 C, 10 nA at ss, 0 C and 1 nA at ff, 85 C, and compares every node
+voltage that the sizing predicts within 10 mV, every current within 25 %,
+both ends within 1 mV of vx, and the output within 2 % of 2 Ib of the ideal
+ratio. A factor of 2 in any current rule is 25 to 30 mV of VGS in weak
+inversion and fails it, and so does the input's VGS with the source at the
+bulk. In the run of this commit all 56 comparisons were within tolerance,
+with both ends within 50 uV of vx.
 
 Open findings
 -------------
 
-The engine reports three findings that the design does not meet yet, with
-the figures of the sizing report. They are listed in ``doc/misses.rst`` with
-their tests.
-
-* A zero-drive pMOS sink does not track the leakage into the end node. Sized
-  to cover it at ff, 85 C, it falls short at the six other corners, because
-  the channel current and the junction leakage change differently with
-  process and temperature. The conveyor needs another way to hold an idle end.
-* The chain gates draw 18 to 57 pA at the smallest input at five corners,
-  above the injection bound. It acts as a gain error at 1 nA.
-* The injection estimate of the amplifier input is about 3.8 times the
-  simulated gate current at ff, 85 C. It errs on the safe side.
+* The leakage rule at 85 C, above.
+* The conveyor loop with the two-stage amplifier is unstable without
+  compensation, and a Miller capacitor with a nulling resistor reaches a
+  phase margin of 45 degrees at every case only at 50 pF, more area than the
+  whole sensor has (the loop study in ``studies/conveyor_loop``). The DC
+  sizing does not depend on it, but the step bench does, and the loop needs a
+  change that must be reviewed first.
+* The idle Mc's channel current reads about six times low from the tables
+  (listed miss).

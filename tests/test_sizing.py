@@ -200,6 +200,16 @@ def test_leakage_limit_on_both_sides(net, met):
 
 # the sized sensor
 
+def test_review_o1_l1_b1_mc_floor_and_inversion_both_met(engine, sizing):
+    # the gate of an idle Mc sits at vdd, 0.2 V above its source on vmc
+    mc = sizing.devices["mc"]
+    squares = mc.w / mc.l
+    least = inversion_squares(engine.table(PMOS, "ss_cold", mc.w, mc.l), 10e-9, 0.85)
+    most = floor_squares(engine.table(PMOS, "ff_hot", mc.w, mc.l), -0.2, 1e-9 / 19, 3.0)
+    assert least <= squares * 1.001 and squares <= most
+    assert all(check.met for check in _check(sizing, "mc squares within floor"))
+
+
 def test_every_finger_within_the_model_range(sizing):
     for device in sizing.devices.values():
         assert device.finger_w <= 10.0 and device.segment_l <= 10.0, device.name

@@ -2,9 +2,9 @@
 
 schwerpunkt generates current-mode centroid front ends for the IHP SG13G2 process (1.2 V core devices). A frozen dataclass specification goes in, and sized `sg13_lv_nmos`/`sg13_lv_pmos` netlists, a GDS drawn with `klayout.db` and a LEF abstract come out. The first design is the 20-node position sensor of "Progress in VLSI optical position-sensitive circuits" (Section 2): a chain of subthreshold pMOS pseudo-resistors, two current conveyors that hold the chain ends, and a translinear normalizer that gives Io = Ib (I2 - I1) / (I2 + I1).
 
-Devices are sized from gm/ID tables and Pelgrom's law, never from a simulation in the loop. `schwerpunkt.characterise` sweeps unit `sg13_lv_nmos` and `sg13_lv_pmos` devices at the specification's seven corners and writes the tables in `data/`. `schwerpunkt.sizing` sizes every device of the sensor from them and writes `doc/sizing_report.rst`, and `schwerpunkt.opcheck` holds each sized device and the chain cell to an ngspice operating point at tt, 27 C.
+Devices are sized from gm/ID tables and Pelgrom's law, never from a simulation in the loop. `schwerpunkt.characterise` sweeps unit `sg13_lv_nmos` and `sg13_lv_pmos` devices at the specification's seven corners and writes the tables in `data/`. `schwerpunkt.sizing` sizes every device of the sensor from them, block by block, and writes `doc/sizing_report.rst`, and `schwerpunkt.opcheck` simulates the chain, both conveyors and the normalizer together and holds every node voltage and current that the sizing predicts to ngspice, at four cases over the corners. The rules are explained in `doc/sizing.rst`.
 
-Today the generator draws the chain cell `psd_chain` (19 pMOS between 20 nodes, one common gate `vg`, one n-well tied to `vdd`), with the size that the engine gives. The conveyors, the normalizer, the bias and the whole sensor `psd` follow.
+Today the generator draws the chain cell `psd_chain` (19 pMOS between 20 nodes and the replica that sets their common gate `vg`, all in one n-well on its own pin `well`, which the bias will drive from `vx`), with the size that the engine gives. The conveyor and normalizer netlists exist for the operating-point check. The bias, the cancellation cell and the whole sensor `psd` follow.
 
 ## Commands
 
@@ -31,7 +31,7 @@ A specification other than the default is given in TOML, for example `.venv/bin/
 | `make signoff` | Runs the sign-off below on a fresh build |
 | `make clean` | Removes `build/` |
 
-The committed views and the sizing report are held equal to a fresh build at sign-off. A test characterises the unit devices again and holds every table in `data/` except the summary to the fresh one, with the current within 0.1 % plus 1e-17 A (per square for the drain current, per um2 for the gate current) and gm/ID within 1 % plus 0.05 1/V. Cases that fail today are listed in `doc/misses.rst`.
+The committed views and the sizing report are held equal to a fresh build at sign-off. A test characterises the unit devices again and holds every table in `data/`, the summary too, to the fresh one: every current within 0.1 % plus 1e-20 A (per square, per um2 or per um, as the table gives it), every other figure such as gm/ID and n within 1 % plus 0.05, and the sweep voltages exactly. Cases that fail today are listed in `doc/misses.rst`.
 
 ## Sign-off
 
