@@ -121,16 +121,22 @@ def test_audit_1_chain_leakage_against_simulation(tmp_path, engine, devices, spo
     assert simulated == pytest.approx(predicted, rel=0.3, abs=2e-12)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices, corner):
-    # the sized input device with its gate at vx, half the tail current sunk from its source,
-    # the bulk at ground and the drain where the first stage puts it
+def _input_deck(engine, devices, corner, source):
+    """The sized input device with its gate at vx, the bulk at ground and the
+    drain where the first stage puts it; the source as given."""
     amp = devices["amp_input"]
     process = engine.corners[corner]
     nodes = amplifier_nodes(engine, devices, corner, None)
-    lines = ["* input pair in its bias", f".lib cornerMOSlv.lib mos_{process.process}", f".temp {process.temp:g}",
-             "Vg g 0 0.7", f"Vd d 0 {nodes['drain']:.6g}", f"Itail s 0 {amp.current:g}",
-             f"Xin d g s 0 {NMOS} w={amp.w}u l={amp.l / amp.series:.6g}u ng={amp.fingers}"]
+    return ["* input device in its bias", f".lib cornerMOSlv.lib mos_{process.process}", f".temp {process.temp:g}",
+            "Vg g 0 0.7", f"Vd d 0 {nodes['drain']:.6g}", source,
+            f"Xin d g s 0 {NMOS} w={amp.w}u l={amp.l / amp.series:.6g}u ng={amp.fingers}"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices, corner):
+    # half the tail current sunk from the source
+    amp = devices["amp_input"]
+    lines = _input_deck(engine, devices, corner, f"Itail s 0 {amp.current:g}")
     simulated = 0.7 - _values(lines, ["v(s)"], tmp_path / "vgs")["v(s)"]
     assert simulated == pytest.approx(input_vgs(engine, corner, amp), abs=5e-3)
     # the landed estimate took the source at the bulk, 70 mV or more low
@@ -140,14 +146,10 @@ def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices,
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_amplifier_input_gate_current_against_simulation(tmp_path, engine, devices, corner):
-    amp = devices["amp_input"]
-    process = engine.corners[corner]
     nodes = amplifier_nodes(engine, devices, corner, None)
-    lines = ["* input gate current", f".lib cornerMOSlv.lib mos_{process.process}", f".temp {process.temp:g}",
-             "Vg g 0 0.7", f"Vd d 0 {nodes['drain']:.6g}", f"Vs s 0 {nodes['tail']:.6g}",
-             f"Xin d g s 0 {NMOS} w={amp.w}u l={amp.l / amp.series:.6g}u ng={amp.fingers}"]
+    lines = _input_deck(engine, devices, corner, f"Vs s 0 {nodes['tail']:.6g}")
     simulated = -_values(lines, ["i(vg)"], tmp_path / "gate")["i(vg)"]
-    predicted = gate_into(engine, NMOS, corner, amp, nodes["tail"], nodes["drain"], 0.7)
+    predicted = gate_into(engine, NMOS, corner, devices["amp_input"], nodes["tail"], nodes["drain"], 0.7)
     assert simulated == pytest.approx(predicted, rel=0.35)
 
 
