@@ -54,8 +54,10 @@ that test belongs to a part that is not built yet, the row says so.
      - The chain has 19 devices between nodes 1 and 20, and those two nodes
        are the conveyor ends.
      - Netlist test ``test_nineteen_chain_pmos_and_one_replica`` counts 19
-       chain pMOS and the replica between 20 node pins. Planned: numpy model
-       against simulation. Not built yet.
+       chain pMOS and the replica between 20 node pins, and
+       ``test_model_matches_the_core_at_every_position`` holds the numpy
+       model to the simulated chain, conveyors and normalizer at all 20
+       positions (tt, 27 C, 1 nA and 10 nA). The whole sensor follows.
    * - O4
      - With the ``step`` rows only stretch, an oscillating sensor would pass
        every binding row, because all of them are operating points.

@@ -90,17 +90,18 @@ def segment(name: str, device) -> str:
     return f"x{name.lower()}" if device.series == 1 else f"x{name.lower()}_0"
 
 
-def core_deck(spec: PositionSensorSpec, devices: dict, chain_netlist: Path, corner, current: float) -> str:
+def core_netlist(spec: PositionSensorSpec, devices: dict, chain_netlist: Path, corner, current: float,
+                 inputs: dict) -> list:
     """Chain, both conveyors and the normalizer with ideal references: vx on
     the well, the replica fed with alpha times the input, the tails mirrored
-    from ideal currents, and the output held at 0.6 V."""
-    spot = spot_node(spec)
+    from ideal currents, and the output held at 0.6 V. inputs maps a node to
+    the current sunk from it."""
     cells = write_spice([conveyor_subcircuit(devices), normalizer_subcircuit(devices)],
-                        "conveyor and normalizer for the operating-point check")
+                        "conveyor and normalizer of the sensor core")
     ports = " ".join(f"in{index}" for index in range(1, spec.nodes + 1))
     copy, bias, tail = devices["copy"], devices["bias"], devices["tail"]
     vx, vmc = 0.7, spec.vdd - 0.2
-    lines = [f"* operating point of the sensor core at {corner.name}",
+    lines = [f"* sensor core at {corner.name}",
              f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
              f".include {chain_netlist}", cells,
              f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", f"Vx vx 0 {vx}", f"Vwell well 0 {vx}", f"Vmc vmc 0 {vmc}",
@@ -108,23 +109,75 @@ def core_deck(spec: PositionSensorSpec, devices: dict, chain_netlist: Path, corn
              f"Iref vdd vbn {spec.iref:g}",
              f"Itail vbp 0 {spec.ib:g}",
              f"Vout iout 0 {OUTPUT_VOLTAGE}",
-             f"Iin in{spot} 0 {current:g}",
              f"Xchain {ports} vg vx well {CHAIN}",
              f"Xconv1 in1 vx gate1 vmc vbn vdd vss {CONVEYOR}",
              f"Xconv2 in{spec.nodes} vx gate2 vmc vbn vdd vss {CONVEYOR}",
              f"Xnorm gate1 gate2 vbp iout vdd vss {NORMALIZER}"]
+    lines += [f"Iin{node} in{node} 0 {value:g}" for node, value in sorted(inputs.items())]
     lines += stack_lines("Xbiasp", tail, "vbp", "vbp", "vdd", "vdd")
     lines += stack_lines("Xbias", bias, "vbn", "vbn", "vss", "vss")
     for index in (1, 2):
         lines += [f"Vcopy{index} copy{index} 0 {COPY_DRAIN}"]
         lines += stack_lines(f"Xcopy{index}", copy, f"copy{index}", f"gate{index}", "vmc", "vmc")
-    mc, amp_tail = devices["mc"], devices["amp_tail"]
-    names = {"mc": segment("Mc", mc), "tail": segment("Mtail", amp_tail), "last": spec.nodes}
-    vectors = [expression.format(**names) for expression in PROBES.values()]
-    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1", "op"]
+    return lines + [".options gmin=1e-15 abstol=1e-14"]
+
+
+def probe_names(spec: PositionSensorSpec, devices: dict) -> dict:
+    return {"mc": segment("Mc", devices["mc"]), "tail": segment("Mtail", devices["amp_tail"]), "last": spec.nodes}
+
+
+def core_deck(spec: PositionSensorSpec, devices: dict, chain_netlist: Path, corner, current: float) -> str:
+    """One operating point with the input on the spot node."""
+    lines = core_netlist(spec, devices, chain_netlist, corner, current, {spot_node(spec): current})
+    vectors = [expression.format(**probe_names(spec, devices)) for expression in PROBES.values()]
+    lines += [".control", "set num_threads=1", "op"]
     lines += [f"print {vector}" for vector in vectors]
     lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(spec: PositionSensorSpec, devices: dict, chain_netlist: Path, corner, current: float) -> str:
+    """The whole input on each node in turn, switched with alter so that every
+    solve starts from the one before. Prints both Mc currents, the output and
+    every node voltage, one block a position."""
+    inputs = {node: (current if node == 1 else 0.0) for node in range(1, spec.nodes + 1)}
+    lines = core_netlist(spec, devices, chain_netlist, corner, current, inputs)
+    names = probe_names(spec, devices)
+    vectors = [PROBES[key].format(**names) for key in ("mc1", "mc2", "output")]
+    vectors += [f"v(in{node})" for node in range(1, spec.nodes + 1)]
+    lines += [".control", "set num_threads=1"]
+    for node in range(1, spec.nodes + 1):
+        if node > 1:
+            lines += [f"alter iin{node - 1} dc = 0", f"alter iin{node} dc = {current:g}"]
+        lines += ["op", f"echo position {node}"] + [f"print {vector}" for vector in vectors]
+    lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(text: str, spec: PositionSensorSpec, devices: dict) -> list:
+    """One dict a position from a sweep deck's printout; a missing position or value fails."""
+    blocks = re.split(r"^position (\d+)\s*$", text, flags=re.M)
+    names = probe_names(spec, devices)
+    keys = {"mc1": PROBES["mc1"].format(**names), "mc2": PROBES["mc2"].format(**names),
+            "output": PROBES["output"]}
+    keys.update({f"v{node}": f"v(in{node})" for node in range(1, spec.nodes + 1)})
+    points = {}
+    for number, body in zip(blocks[1::2], blocks[2::2]):
+        values = {}
+        for key, vector in keys.items():
+            match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", body, re.M | re.I)
+            if not match:
+                raise OpcheckError(f"position {number} printed no {vector}")
+            try:
+                values[key] = float(match.group(1))
+            except ValueError:
+                raise OpcheckError(f"position {number}: cannot read {vector} = {match.group(1)!r}") from None
+            if not math.isfinite(values[key]):
+                raise OpcheckError(f"position {number}: {vector} is not a number")
+        points[int(number)] = values
+    if sorted(points) != list(range(1, spec.nodes + 1)):
+        raise OpcheckError(f"the sweep printed positions {sorted(points)}, not 1 to {spec.nodes}")
+    return [points[node] for node in range(1, spec.nodes + 1)]
 
 
 def stack_lines(name: str, device, drain: str, gate: str, source: str, bulk: str) -> list:
@@ -136,8 +189,7 @@ def stack_lines(name: str, device, drain: str, gate: str, source: str, bulk: str
 
 def read_probes(text: str, spec: PositionSensorSpec, devices: dict) -> dict:
     """The printed vectors of a core deck, by name. A missing or unparsed one fails."""
-    names = {"mc": segment("Mc", devices["mc"]), "tail": segment("Mtail", devices["amp_tail"]),
-             "last": spec.nodes}
+    names = probe_names(spec, devices)
     values = {}
     for key, expression in PROBES.items():
         vector = expression.format(**names)
