@@ -1,0 +1,45 @@
+import pytest
+
+from schwerpunkt.characterise import read_corners, run_deck
+from schwerpunkt.circuits.conveyor import CELL, conveyor_subcircuit
+from schwerpunkt.kit import kit_root, load_pelgrom
+from schwerpunkt.netlist import write_spice
+from schwerpunkt.opcheck import stack_lines
+from schwerpunkt.sizing import Engine
+from schwerpunkt.sizing.conveyor import mc_gate_voltage, regulated_top
+from schwerpunkt.spec import PositionSensorSpec
+from schwerpunkt.tables import Tables
+from schwerpunkt import DATA, LIMITS
+
+SWING = 5e-3
+
+
+@pytest.fixture(scope="module")
+def engine(kit):
+    return Engine(PositionSensorSpec(), Tables(DATA), load_pelgrom(kit), read_corners(LIMITS))
+
+
+@pytest.fixture(scope="module")
+def devices(engine):
+    return engine.size().devices
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+def test_amplifier_output_covers_what_regulation_needs(tmp_path, engine, devices, corner):
+    # the conveyor with its loop open: the end node held 5 mV either side of vx, Mc's drain on it
+    spec = engine.spec
+    process = engine.corners[corner]
+    bias = devices["bias"]
+    lines = [f"* conveyor output range at {corner}", f".lib cornerMOSlv.lib mos_{process.process}",
+             f".temp {process.temp:g}", write_spice([conveyor_subcircuit(devices)], "conveyor"),
+             f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", "Vx vx 0 0.7", f"Vmc vmc 0 {engine.vmc}",
+             "Vend end 0 0.7", f"Iref vdd vbn {spec.iref:g}"]
+    lines += stack_lines("Xbias", bias, "vbn", "vbn", "vss", "vss")
+    lines += [f"Xconveyor end vx gate vmc vbn vdd vss {CELL}", ".options gmin=1e-15 abstol=1e-14",
+              ".control", "set num_threads=1", f"dc Vend {0.7 - SWING:g} {0.7 + SWING:g} {SWING:g}",
+              "let output = v(gate)", "wrdata result.txt output", "quit", ".endc", ".end"]
+    data = run_deck("\n".join(lines) + "\n", tmp_path / "range", kit_root(spec.kit), columns=2, least_rows=3)
+    low, high = float(data[0, 1]), float(data[-1, 1])
+    # the end below vx asks for more current, so the gate goes low
+    assert low < mc_gate_voltage(engine, corner, devices["mc"], spec.input_max)
+    assert high > regulated_top(engine, devices, corner)
