@@ -11,6 +11,7 @@ import klayout.db as db
 
 from . import __version__
 from . import DATA, LIMITS
+from .circuits.sensor import CELL as SENSOR, sensor_subcircuits
 from .circuits.chain import CELL as CHAIN, chain_subcircuit
 from .kit import KitError, load_kit
 from .layout.chain import draw_chain
@@ -44,15 +45,21 @@ def sized(spec: PositionSensorSpec, data: Path = DATA) -> PositionSensorSpec:
 
 
 def render(spec: PositionSensorSpec, data: Path = DATA) -> dict:
-    """Every view of every cell, in memory: {relative path: text or Canvas}."""
-    spec = sized(spec, data)
+    """Every view of every cell, in memory: {relative path: text or Canvas}.
+    The whole sensor is a netlist only until its layout is drawn."""
+    devices = size_sensor(spec, data, LIMITS).devices
+    if spec.chain is None:
+        spec = replace(spec, chain=DeviceSize(w=devices["chain"].w, l=devices["chain"].l))
     kit = load_kit(spec.kit)
     chain = draw_chain(spec, kit)
     to_origin(chain)
-    title = f"{CHAIN}: pMOS chain of {spec.chain_devices} devices, W = {spec.chain.w} um, L = {spec.chain.l} um"
+    title = (f"{CHAIN}: pMOS chain of {spec.chain_devices} devices and its replica, "
+             f"W = {spec.chain.w} um, L = {spec.chain.l} um")
     return {
         f"views/{CHAIN}.spice": write_spice([chain_subcircuit(spec)], title),
         f"views/{CHAIN}.lef": write_lef(chain),
+        f"views/{SENSOR}.spice": write_spice(sensor_subcircuits(spec, devices),
+                                             f"{SENSOR}: position sensor of {spec.nodes} nodes"),
         f"gds/{CHAIN}.gds": chain,
     }
 

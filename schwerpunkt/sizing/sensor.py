@@ -39,7 +39,7 @@ class Engine(Context):
         devices.update(size_chain(self))
         devices.update(size_mc(self))
         devices.update(size_normalizer(self, devices["mc"]))
-        devices.update(size_bias(self))
+        devices.update(size_bias(self, devices))
         devices.update(size_amplifier(self))
         check_amplifier(self, devices)
         devices.update(size_cancel(self, devices))
