@@ -38,6 +38,10 @@ def bias_subcircuit(devices: dict) -> Subcircuit:
     body += sized("Mrefmc", devices["vmc_reference"], "vset", "vset", "vdd", "vdd")
     body += sized("Msinkmc", devices["vmc_sink"], "vset", "iref", "vss", "vss")
 
+    # start-up: off at the rail's drop, on when vmc sags to vx
+    body += sized("Mstart1", devices["vmc_start"], "gate1", "vmc", "vdd", "vdd")
+    body += sized("Mstart2", devices["vmc_start"], "gate2", "vmc", "vdd", "vdd")
+
     # copies of both Mc into the sink of the replica's current
     body += sized("Mcopy1", devices["copy"], "sum", "gate1", "vmc", "vmc")
     body += sized("Mcopy2", devices["copy"], "sum", "gate2", "vmc", "vmc")

@@ -38,6 +38,8 @@ class BiasDesign:
 
 
 BIAS = BiasDesign()
+START_OFF = 10.0
+START_ON = 1.5
 
 
 # table lookups that the rules share
@@ -285,6 +287,40 @@ def check_sink(context: Context, devices: dict) -> None:
                       need(context, corner, copy, largest), "V", "min")
 
 
+# start-up of the vmc rail
+
+def start_current(context: Context, corner: str, device: SizedDevice, drive_v: float) -> float:
+    table = context.table(PMOS, corner, device.w, device.l)
+    return (device.w / device.l) * table.channel(drive_v)
+
+
+def size_start(context: Context, devices: dict) -> dict:
+    """A pMOS from vdd onto each Mc gate with its own gate on vmc. The circuit
+    has a second DC state in which both amplifiers hold Mc's gates low and
+    the copies of Mc draw all that the rail can source, so vmc sags below vx.
+    This device is off at the rail's normal drop, where it must stay a tenth
+    under the second stage's sink, and with vmc down at vx it must source
+    one and a half times that sink, so that no amplifier can hold the gate
+    low. In the latched state vmc sits below vx, so it sources more there."""
+    spec, design = context.spec, context.design
+    sink = design.second_current
+    drops = {name: min(drop(context, devices, name, 0.0), drop(context, devices, name, BIAS.rail_load))
+             for name in context.corners}
+    probe = sized_squares(context, "vmc_start", PMOS, 0.1, sink, "probe", width=design.narrow_width)
+    per_square = {name: start_current(context, name, probe, drops[name]) / (probe.w / probe.l)
+                  for name in context.corners}
+    corner, leakiest = pick_worst(per_square)
+    length = snap_up(design.narrow_width * leakiest / (sink / START_OFF))
+    start = context.device("vmc_start", PMOS, design.narrow_width, length, sink / START_OFF,
+                           f"off at the rail's drop at {corner}")
+    for name in context.corners:
+        context.check(f"vmc start-up off at {name}", start_current(context, name, start, drops[name]),
+                      sink / START_OFF, "A")
+        context.check(f"vmc start-up overpowers the sink at {name}",
+                      start_current(context, name, start, spec.vdd - design.vx), START_ON * sink, "A", "min")
+    return {"vmc_start": start}
+
+
 # the whole cell
 
 def supply_current(context: Context, devices: dict, corner: str) -> float:
@@ -311,6 +347,7 @@ def size_bias(context: Context, devices: dict | None = None) -> dict:
     cell.update(size_rail(context, known))
     cell.update(size_sink(context, known))
     check_sink(context, dict(known, **cell))
+    cell.update(size_start(context, dict(known, **cell)))
     for corner in context.corners:
         context.check(f"bias cell supply current at {corner}", supply_current(context, dict(known, **cell), corner),
                       BIAS.supply_limit, "A")
