@@ -35,6 +35,10 @@ Gdrive1 vss in1 drive 0 {iin / 50}
 Gdrive20 in20 vss drive 0 {iin / 50}
 
 .options gmin=1e-15 abstol=1e-14
+* Gmin stepping fails on the whole sensor at this gmin and then falls back to
+* source stepping anyway, so we go there at once: it ramps every source from
+* zero as the supply does at power-up, and is several times faster.
+.options gminsteps=0
 
 .control
 set num_threads=1

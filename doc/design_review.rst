@@ -111,8 +111,10 @@ that test belongs to a part that is not built yet, the row says so.
        error when a node lies outside 0 to vdd, a regulated end is more than
        1 mV from vx, or the supply current is out of bounds. Each position
        starts from the solution before it.
-     - Planned: ``position`` bench, and a planted patch that breaks
-       convergence, which must void the run. Not built yet.
+     - The ``position`` and ``center`` benches check every solve and end
+       with an ngspice error on a bad one, which voids the run
+       (``tests/test_benches.py``, with a case on each side of every check
+       and a sensor that drives a node above vdd).
    * - L4
      - The single step covers end currents of 0.21 to 0.79 nA only, while
        the transconductance of Mc changes by a factor of 190 between 53 pA
@@ -372,7 +374,16 @@ fixes are below, with what covers them now.
      - serious
      - A start-up path, and every bench refuses a point with I1 + I2 below
        0.9 of the input.
-     - Not built yet (pending ``psd.loop:vg_lag`` and the benches).
+     - The benches refuse a point with the chain off
+       (``tests/test_benches.py``). On the whole sensor's schematic they
+       refuse solves at the three corners at 0 C, at ss, 85 C and at 1 nA
+       at ff, 85 C, so those rows stay pending. The one looked at closely
+       (tt, 0 C, 1 nA on node 9) is the chain-off state: node 9 at -1.42 V,
+       vg at 0.60 V and both Mc off. Others stopped on an end away from vx
+       or did not converge. A second latched state, with
+       vmc collapsed below vx, is removed by a start-up device in the bias
+       cell (the bias study in ``studies/bias``). The start-up path of the vg
+       loop is not built yet (pending ``psd.loop:vg_lag``).
    * - A1
      - The amplifier input's VGS was taken with the source at the bulk, and
        its strong-inversion loads left the input pair in triode.

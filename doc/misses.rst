@@ -31,3 +31,10 @@ a change, and they gate nothing until the part that they test is mended.
        The whole current that an idle Mc puts into its end node is still
        within 6 % of ngspice, because its junction and gate current dominate.
      - A drain-current table at the idle Mc's own drain voltage
+   * - ``tests/test_benches.py::test_the_stand_in_sensor_gives_figures[10n]``
+     - The position bench on the stand-in sensor (the core with ideal
+       references) at 10 nA, tt, 27 C: the solve for node 13 lands on the
+       chain-off state (a node below ground, vg high), and the bench refuses
+       it. Every solve starts again from source stepping, so either of the
+       loop's two DC states can come out.
+     - The start-up path of the vg loop (plan, "Start-up")

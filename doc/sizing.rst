@@ -111,7 +111,17 @@ Normalizer      The tail source runs at gm/ID = 20, so that its saturation
                 position, so the pair's W/L rises until the tail source keeps
                 its margin at the smallest input at every corner. The output
                 mirror runs at gm/ID = 8 with the area of its share.
-Bias            Mirrors at gm/ID = 8 from iref.
+Bias            The nMOS diode on iref, at gm/ID = 8, biases every nMOS tail and
+                sink, and a copy of it runs the pMOS diode of the normalizer's
+                tail. vx comes from a pMOS diode over an nMOS diode, buffered by
+                a five-transistor amplifier and an nMOS follower. vmc is a pMOS
+                shunt follower fed from vdd, whose drop is the difference of two
+                VSG, at least vmc_drop at 85 C. The copies of Mc feed a long
+                nMOS mirror that sinks alpha (I1 + I2) from vg, whose diode
+                keeps its zero-drive current 50 times under 6 nA. A start-up
+                device on each Mc gate is off at the rail's drop and overpowers
+                the second stage's sink once vmc sags to vx (the bias study in
+                ``studies/bias``).
 =============== ===================================================================
 
 Every finger is at most 10 um wide and every segment at most 10 um long. A

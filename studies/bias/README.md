@@ -20,6 +20,12 @@ psd_bias makes every reference of the sensor core from the 100 nA on `iref`. The
 
 The bench drives the Mc gates with the sizing's gate voltage, which the sizing takes against a vmc of exactly 1.0 V. This cell's vmc sits 7 to 36 mV higher at tt and ss, 0 C, so the same gate voltage gives Mc more current there, and the replica currents span 5.9 to 95 nA rather than 6 to 60 nA. In circuit the conveyors set Mc's gate themselves. `vx` stays within 0.7 V plus or minus 60 mV and moves at most 0.4 mV with the replica current, and alpha stays within 5 % of 6, at all three corners. An earlier version of the cell joined `iref` and `vbn` through an nMOS used as a switch, and with it the second point at ff, 85 C put vbn 2.4 mV low and alpha at 5.08. With one port for both, that point is in line with the others. The supply current of the cell, `iref` included, was 0.78 to 0.85 uA in a first run of the same bench, before that change.
 
+## A second DC state of the whole sensor
+
+With the cell in the whole sensor, the first operating point of the position bench at tt, 27 C landed in a state where both amplifiers hold Mc's gates near 0 V (5 mV), the two copies of Mc in this cell draw 97 nA each, the rail's 200 nA feed is spent on them, and vmc sits at 0.606 V, below vx (0.687 V), so Mc cannot lift the ends to vx. A supply ramp by DC continuation from 0.4 V to 1.2 V reached the intended state instead (vmc 1.025 V, Mc's gate 0.805 V, end 1 within 15 uV of vx), so the circuit has both states at 1.2 V.
+
+The cell therefore has a start-up device on each Mc gate: a pMOS from vdd with its gate on vmc (`vmc_start`, 1 by 3.69 um). At the rail's normal drop it is off, under a tenth of the second stage's 100 nA sink at every corner (9.8 nA at ff, 85 C in the sizing report), and with vmc down at vx it sources at least one and a half times that sink (171 nA at ss, 0 C), so no amplifier can hold Mc's gate low. With it, the same operating point lands in the intended state. It does not remove the chain-off state of the vg loop (the plan, "Start-up"), which the position bench still meets at the cold corners.
+
 ## Not run
 
 - The AC loop gain and phase margin of the `vx` loop, with the conveyors' input gates on `vx`. The follower-gate capacitor (332 um2) comes from a rule (twice the gate area on `vx` times the ratio of the input pair's gm to the follower's) and is not confirmed by simulation. The `vmc` rail is an open-loop follower and has no loop of its own.
