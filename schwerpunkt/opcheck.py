@@ -161,20 +161,8 @@ def read_sweep(text: str, spec: PositionSensorSpec, devices: dict) -> list:
     keys = {"mc1": PROBES["mc1"].format(**names), "mc2": PROBES["mc2"].format(**names),
             "output": PROBES["output"]}
     keys.update({f"v{node}": f"v(in{node})" for node in range(1, spec.nodes + 1)})
-    points = {}
-    for number, body in zip(blocks[1::2], blocks[2::2]):
-        values = {}
-        for key, vector in keys.items():
-            match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", body, re.M | re.I)
-            if not match:
-                raise OpcheckError(f"position {number} printed no {vector}")
-            try:
-                values[key] = float(match.group(1))
-            except ValueError:
-                raise OpcheckError(f"position {number}: cannot read {vector} = {match.group(1)!r}") from None
-            if not math.isfinite(values[key]):
-                raise OpcheckError(f"position {number}: {vector} is not a number")
-        points[int(number)] = values
+    points = {int(number): {key: printed(body, vector, f"position {number}") for key, vector in keys.items()}
+              for number, body in zip(blocks[1::2], blocks[2::2])}
     if sorted(points) != list(range(1, spec.nodes + 1)):
         raise OpcheckError(f"the sweep printed positions {sorted(points)}, not 1 to {spec.nodes}")
     return [points[node] for node in range(1, spec.nodes + 1)]
@@ -190,19 +178,21 @@ def stack_lines(name: str, device, drain: str, gate: str, source: str, bulk: str
 def read_probes(text: str, spec: PositionSensorSpec, devices: dict) -> dict:
     """The printed vectors of a core deck, by name. A missing or unparsed one fails."""
     names = probe_names(spec, devices)
-    values = {}
-    for key, expression in PROBES.items():
-        vector = expression.format(**names)
-        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-        if not match:
-            raise OpcheckError(f"the core deck printed no {vector}")
-        try:
-            values[key] = float(match.group(1))
-        except ValueError:
-            raise OpcheckError(f"cannot read {vector} = {match.group(1)!r}") from None
-        if not math.isfinite(values[key]):
-            raise OpcheckError(f"{vector} is not a number")
-    return values
+    return {key: printed(text, expression.format(**names), "the core deck") for key, expression in PROBES.items()}
+
+
+def printed(text: str, vector: str, where: str) -> float:
+    """One value that ngspice printed as 'vector = number'. A missing or unparsed one fails."""
+    match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if not match:
+        raise OpcheckError(f"{where} printed no {vector}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise OpcheckError(f"{where}: cannot read {vector} = {match.group(1)!r}") from None
+    if not math.isfinite(value):
+        raise OpcheckError(f"{where}: {vector} is not a number")
+    return value
 
 
 def predict(engine: Engine, devices: dict, corner: str, current: float) -> dict:
