@@ -47,7 +47,7 @@ center = _load("center")
 BenchError = position.BenchError
 
 
-# position figures by hand
+# position figures against hand calculations
 
 def test_an_ideal_sensor_has_no_error():
     figures = position.position_figures(IDEAL, [1e-6] * NODES, IB)

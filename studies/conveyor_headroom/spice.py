@@ -15,7 +15,9 @@ I_SMALL = 1e-9 / 19
 I_LARGE = 10e-9
 
 RUN_ROOT = "/tmp/amplifier"
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+if "PDK_ROOT" not in os.environ:
+    raise SystemExit("set PDK_ROOT to the folder that holds ihp-sg13g2")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 
 
 def thermal_voltage(temp):
