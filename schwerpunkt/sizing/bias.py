@@ -7,12 +7,11 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from ..characterise import AMPLIFIER_SOURCE
 from ..kit import NMOS, PMOS
 from ..layout.primitives import MAX_FINGER_UM
 from ..tables import TableError
 from .chain import replica_vsg
-from .conveyor import SURFACE, size_amplifier
+from .conveyor import raised_vgs, size_amplifier
 from .rules import Context, SizedDevice, SizingError, pick_worst, saturation_need, snap_up, split
 
 
@@ -52,17 +51,6 @@ def drive(context: Context, corner: str, device: SizedDevice, current: float) ->
 def need(context: Context, corner: str, device: SizedDevice, current: float) -> float:
     table = context.table(device.model, corner, device.w, device.l)
     return saturation_need(table, current / (device.w / device.l), context.design.saturation_ut)
-
-
-def raised_vgs(context: Context, corner: str, device: SizedDevice, current: float, source: float) -> float:
-    """VGS of an nMOS whose source sits above the substrate, between the flat
-    table and the one with the source 0.6 V up by the square-root law."""
-    per_square = current / (device.w / device.l)
-    flat = context.table(NMOS, corner, device.w, device.l).drive_at(per_square)
-    raised = context.table(NMOS, corner, device.w, device.l, body=True).drive_at(per_square)
-    share = ((math.sqrt(SURFACE + max(source, 0.0)) - math.sqrt(SURFACE)) /
-             (math.sqrt(SURFACE + AMPLIFIER_SOURCE) - math.sqrt(SURFACE)))
-    return flat + (raised - flat) * share
 
 
 def density(context: Context, model: str, corner: str, width: float, length: float, voltage: float) -> float:

@@ -51,20 +51,24 @@ def idle_channel(context: Context, corner: str, mc: SizedDevice) -> float:
 
 # amplifier: a five-transistor first stage and a pMOS common-source second stage
 
+def raised_vgs(context: Context, corner: str, device: SizedDevice, current: float, source: float) -> float:
+    """VGS of an nMOS whose source sits above the substrate. The tables hold
+    the source at the bulk and 0.6 V above it, and we interpolate between them
+    with the square-root law of the body effect (2 phi_F taken as 0.8 V)."""
+    per_square = current / (device.w / device.l)
+    flat = context.table(NMOS, corner, device.w, device.l).drive_at(per_square)
+    raised = context.table(NMOS, corner, device.w, device.l, body=True).drive_at(per_square)
+    share = ((math.sqrt(SURFACE + max(source, 0.0)) - math.sqrt(SURFACE)) /
+             (math.sqrt(SURFACE + BODY) - math.sqrt(SURFACE)))
+    return flat + (raised - flat) * share
+
+
 def input_vgs(context: Context, corner: str, device: SizedDevice) -> float:
     """VGS of an input device at half the tail current, its source vx - VGS
-    above the substrate. The tables hold the source at the bulk and 0.6 V
-    above it, and we interpolate between them with the square-root law of the
-    body effect (2 phi_F taken as 0.8 V), iterating the source voltage."""
-    per_square = device.current / (device.w / device.l)
-    flat = context.table(NMOS, corner, device.w, device.l).drive_at(per_square)
-    table = context.table(NMOS, corner, device.w, device.l, body=True)
-    raised = table.drive_at(per_square)
-    vgs = raised
+    above the substrate, iterated."""
+    vgs = raised_vgs(context, corner, device, device.current, BODY)
     for _ in range(4):
-        source = context.design.vx - vgs
-        share = (math.sqrt(SURFACE + source) - math.sqrt(SURFACE)) / (math.sqrt(SURFACE + BODY) - math.sqrt(SURFACE))
-        vgs = flat + (raised - flat) * share
+        vgs = raised_vgs(context, corner, device, device.current, context.design.vx - vgs)
     return vgs
 
 
