@@ -267,3 +267,27 @@ def test_garbled_gate_table_fails(tmp_path, kit):
     target.write_text("\n".join(lines) + "\n")
     with pytest.raises(TableError, match="cannot read"):
         size_sensor(PositionSensorSpec(), tmp_path)
+
+
+def _input_headroom(kit, devices, vx):
+    from dataclasses import replace
+
+    from schwerpunkt.sizing import Design
+    from schwerpunkt.sizing.conveyor import check_amplifier
+
+    engine = Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS),
+                    replace(Design(), vx=vx))
+    check_amplifier(engine, devices)
+    checks = [check for check in engine.checks if check.name.startswith("amplifier input saturated")]
+    assert len(checks) == 7
+    return min(check.value - check.limit for check in checks)
+
+
+@pytest.mark.parametrize("side, met", [(-0.015, True), (0.015, False)])
+def test_amplifier_input_headroom_just_past_its_limit(kit, sizing, side, met):
+    # a higher vx lifts the tail node into the room that the input pair's drain needs, nearly one
+    # for one, so the margin at vx = 0.7 V says where it runs out; a few steps settle the body effect
+    vx = 0.7
+    for _ in range(3):
+        vx += _input_headroom(kit, sizing.devices, vx)
+    assert (_input_headroom(kit, sizing.devices, vx + side) >= 0) is met
