@@ -99,6 +99,8 @@ Not measured yet
 ----------------
 
 The figures after extraction, the step response and its rows, the stretch
-rows, the transfer curve as a plot, and the whole sensor's leakage at 1 nA
-with the cancellation removed. The leakage of the chain and both end nodes
-at every corner, from the sizing, is in the sizing report.
+rows, and the transfer curve as a plot. The whole sensor's leakage at 1 nA,
+with the cancellation and without it, is in the leakage study of the whole
+sensor (``studies/whole_leakage``), where it solves, and the leakage of the
+chain and both end nodes at every corner, from the sizing, is in the sizing
+report.
