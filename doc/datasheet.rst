@@ -29,7 +29,9 @@ The figures come from ``signoff sim signoff/psd.toml position --schematic
 position bench puts the whole input on each node in turn. A dash is a run
 that the bench refused: at the corners marked so, a solve landed on the
 chain-off state of the vg loop (a node pulled below ground, vg high, both Mc
-off) or did not converge, and the bench ends the run with an error rather
+off), did not converge, or, at ss, 0 C, came back as a non-solution that
+breaks Kirchhoff's current law (the leakage study of the whole sensor, in
+``studies/whole_leakage``), and the bench ends the run with an error rather
 than print figures from it. The start-up path that removes that state comes
 with the lag of the vg loop.
 

@@ -31,4 +31,4 @@ The figures are from the run of the commit that added this folder, in pA.
 
 Where the sensor solves, the sizing's rule follows the schematic: within 4 pA at 27 C and below with the cancellation off, and within 1 pA at tt, 85 C with it on. The worst agreements are ff, 85 C without the cancellation (13 to 19 pA apart) and ff, 0 C at node 20 with it (10 pA). The cancellation does what it should at 27 C and below: it takes 19 to 23 pA at tt and 50 to 57 pA at ff, 0 C down to a few picoamperes.
 
-More solves are refused with the cancellation in place than without it, as the review of the plan found (R4: the dummy's tunneling from vg feeds the chain-off state). At ss, 0 C every solve lands with vx at 0.90 V, both end nodes near 0.03 V and the chain's nodes near 0.87 V. That state has not been analysed yet.
+More solves are refused with the cancellation in place than without it, as the review of the plan found (R4: the dummy's tunneling from vg feeds the chain-off state). At ss, 0 C every solve lands with vx at 0.90 V, both end nodes near 0.03 V and the chain's nodes near 0.87 V. In the one looked at (node 10, cancellation off), the reference diode carries 35.7 nA of the 100 nA that flows into `iref`, where only gates share the node, so the solution breaks Kirchhoff's current law. It is a non-solution of the kind that the review of the plan found (L3), not a state of the circuit, and the solve checks refuse it.
