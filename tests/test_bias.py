@@ -16,7 +16,6 @@ from schwerpunkt.spec import PositionSensorSpec
 from schwerpunkt.tables import Tables
 
 LIMITS = Path("signoff/psd.limits.toml")
-RUNS = Path("/tmp/bias/tests")
 
 
 @pytest.fixture(scope="module")
@@ -174,10 +173,11 @@ def test_garbled_printout_fails():
 
 
 @pytest.fixture(scope="module")
-def simulated(engine, devices):
+def simulated(engine, devices, tmp_path_factory):
+    runs = tmp_path_factory.mktemp("bias")
     results = {}
     for corner in ("tt", "ss_cold", "ff_hot"):
-        folder = RUNS / corner
+        folder = runs / corner
         run_deck(bench(engine, devices, corner), folder, kit_root("ihp-sg13g2"), 2, 1)
         results[corner] = read_points((folder / "ngspice.out").read_text())
     return results
