@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from schwerpunkt.model import ideal
 from schwerpunkt.spec import PositionSensorSpec
 
 
@@ -57,7 +58,7 @@ def position_figures(output, supply, ib: float) -> dict:
     bow = output - (intercept + slope * k)
 
     # ideal ratio for a single spot
-    error = output - ib * (2 * k - nodes - 1) / (nodes - 1)
+    error = output - np.array([ideal(nodes, node, ib) for node in k])
 
     return {
         "nl_rms_pct": 100 * math.sqrt(np.mean(bow ** 2)) / abs(span),
