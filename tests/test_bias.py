@@ -79,7 +79,7 @@ def test_bias_checks_are_met(engine, devices):
 
 def test_sink_floor_just_past_its_limit(engine, devices):
     sink = devices["vg_sink"]
-    least = engine.spec.alpha * engine.spec.input_min
+    least = engine.replica_current(engine.spec.input_min)
     assert least / zero_drive(engine, "ff_hot", sink) >= engine.design.diode_floor_ratio
     shorter = replace(sink, l=sink.l * 0.98)
     assert least / zero_drive(engine, "ff_hot", shorter) < engine.design.diode_floor_ratio
@@ -216,5 +216,8 @@ def test_mirrors_give_100_na(simulated, corner):
 
 @pytest.mark.parametrize("corner, index", [("tt", 0), ("tt", 1), ("ss_cold", 0), ("ss_cold", 1), ("ff_hot", 0),
                                            ("ff_hot", 1)])
-def test_alpha(simulated, corner, index):
-    assert alpha(simulated[corner][index]) == pytest.approx(6.0, rel=0.1)
+def test_alpha(engine, simulated, corner, index):
+    # the replica carries alpha (I1 + I2) and the start-up path's current on top
+    point = simulated[corner][index]
+    total = point["i(ve1)"] + point["i(ve2)"]
+    assert point["i(vrep)"] == pytest.approx(engine.replica_current(total), rel=0.1)

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from schwerpunkt.circuits import sized
@@ -27,8 +29,12 @@ def test_a_stack_is_drawn_as_segments_with_all_fingers():
 
 
 def _terminals(cell, name):
-    device = next(item for item in cell.devices if item.name in (name, f"{name}_0"))
-    return device.drain, device.gate, device.source, device.bulk
+    """Drain, gate, source and bulk of a device; a stack's drain is its first
+    segment's and its source its last segment's."""
+    stack = [item for item in cell.devices if item.name == name or re.fullmatch(rf"{name}_\d+", item.name)]
+    assert stack, f"no device {name}"
+    stack.sort(key=lambda item: int(item.name.rpartition("_")[2]) if item.name != name else 0)
+    return stack[0].drain, stack[0].gate, stack[-1].source, stack[0].bulk
 
 
 def test_conveyor_feeds_back_through_the_output_side(devices):
@@ -38,7 +44,7 @@ def test_conveyor_feeds_back_through_the_output_side(devices):
     assert _terminals(cell, "Minb") == ("first", "end", "tail", "vss")
     assert _terminals(cell, "Mina") == ("diode", "vx", "tail", "vss")
     assert _terminals(cell, "Msecond") == ("gate", "first", "vdd", "vdd")
-    assert _terminals(cell, "Mc")[1:] == ("gate", "Mc_s1" if devices["mc"].series > 1 else "vmc", "vmc")
+    assert _terminals(cell, "Mc") == ("end", "gate", "vmc", "vmc")
 
 
 def test_cancel_conveyor_takes_its_own_input_pair_and_mc(devices):

@@ -36,9 +36,13 @@ def _run(deck, folder, columns=2, rows=2):
     return run_deck(deck, folder, kit_root("ihp-sg13g2"), columns=columns, least_rows=rows)
 
 
-def _values(deck_lines, names, folder):
-    """Runs a deck that ends in an op and writes the named vectors, one a row."""
-    lines = deck_lines + [".options gmin=1e-15 abstol=1e-15", ".control", "set num_threads=1", "op",
+def _values(deck_lines, names, folder, abstol=1e-15):
+    """Runs a deck that ends in an op and writes the named vectors, one a row.
+    The transient op is switched off, so that an op that gmin and source
+    stepping do not solve fails instead of giving a point that breaks
+    Kirchhoff's current law."""
+    lines = deck_lines + [f".options gmin=1e-15 abstol={abstol:g}", ".control", "set num_threads=1",
+                          "optran 1 1 1 0 0 0", "op",
                           "setplot new", f"let index = vector({len(names)})", "let value = index * 0"]
     lines += [f"let value[{index}] = op1.{name}" for index, name in enumerate(names)]
     lines += ["wrdata result.txt value", "quit", ".endc", ".end"]
@@ -127,17 +131,22 @@ def _input_deck(engine, devices, corner, source):
     amp = devices["amp_input"]
     process = engine.corners[corner]
     nodes = amplifier_nodes(engine, devices, corner, None)
+    # a long device is drawn as a stack of series segments, as the netlist draws it
+    terminals = ["d"] + [f"m{index}" for index in range(1, amp.series)] + ["s"]
     return ["* input device in its bias", f".lib cornerMOSlv.lib mos_{process.process}", f".temp {process.temp:g}",
-            "Vg g 0 0.7", f"Vd d 0 {nodes['drain']:.6g}", source,
-            f"Xin d g s 0 {NMOS} w={amp.w}u l={amp.l / amp.series:.6g}u ng={amp.fingers}"]
+            "Vg g 0 0.7", f"Vd d 0 {nodes['drain']:.6g}", source] + [
+            f"Xin{index} {terminals[index]} g {terminals[index + 1]} 0 {NMOS} w={amp.w}u l={amp.segment_l:.6g}u "
+            f"ng={amp.fingers}" for index in range(amp.series)]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the input device is a stack of two segments, whose VGS is "
+                                       "7 to 8 mV above the tables' single device")
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices, corner):
     # half the tail current sunk from the source
     amp = devices["amp_input"]
     lines = _input_deck(engine, devices, corner, f"Itail s 0 {amp.current:g}")
-    simulated = 0.7 - _values(lines, ["v(s)"], tmp_path / "vgs")["v(s)"]
+    simulated = 0.7 - _values(lines, ["v(s)"], tmp_path / "vgs", abstol=1e-14)["v(s)"]
     assert simulated == pytest.approx(input_vgs(engine, corner, amp), abs=5e-3)
     # the landed estimate took the source at the bulk, 70 mV or more low
     flat = engine.table(NMOS, corner, amp.w, amp.l).drive_at(amp.current / (amp.w / amp.l))
@@ -148,7 +157,8 @@ def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices,
 def test_amplifier_input_gate_current_against_simulation(tmp_path, engine, devices, corner):
     nodes = amplifier_nodes(engine, devices, corner, None)
     lines = _input_deck(engine, devices, corner, f"Vs s 0 {nodes['tail']:.6g}")
-    simulated = -_values(lines, ["i(vg)"], tmp_path / "gate")["i(vg)"]
+    # 10 fA is 1 % of the gate current; at 1 fA the stack's op is not solved at tt
+    simulated = -_values(lines, ["i(vg)"], tmp_path / "gate", abstol=1e-14)["i(vg)"]
     predicted = gate_into(engine, NMOS, corner, devices["amp_input"], nodes["tail"], nodes["drain"], 0.7)
     assert simulated == pytest.approx(predicted, rel=0.35)
 

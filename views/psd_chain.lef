@@ -10,14 +10,14 @@ MACRO psd_chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN psd_chain 0 0 ;
-  SIZE 105.630 BY 5.445 ;
+  SIZE 98.430 BY 5.765 ;
   SYMMETRY X Y ;
   PIN vg
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.935 4.465 102.695 4.725 ;
+        RECT 2.755 4.785 95.675 5.045 ;
     END
   END vg
   PIN well
@@ -25,7 +25,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.310 4.905 105.320 5.205 ;
+        RECT 0.310 5.225 98.120 5.525 ;
     END
   END well
   PIN in1
@@ -41,7 +41,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.525 0.000 5.815 0.500 ;
+        RECT 5.165 0.000 5.455 0.500 ;
     END
   END in2
   PIN in3
@@ -49,7 +49,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.735 0.000 11.025 0.500 ;
+        RECT 10.015 0.000 10.305 0.500 ;
     END
   END in3
   PIN in4
@@ -57,7 +57,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.945 0.000 16.235 0.500 ;
+        RECT 14.865 0.000 15.155 0.500 ;
     END
   END in4
   PIN in5
@@ -65,7 +65,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.155 0.000 21.445 0.500 ;
+        RECT 19.715 0.000 20.005 0.500 ;
     END
   END in5
   PIN in6
@@ -73,7 +73,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 26.365 0.000 26.655 0.500 ;
+        RECT 24.565 0.000 24.855 0.500 ;
     END
   END in6
   PIN in7
@@ -81,7 +81,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 31.575 0.000 31.865 0.500 ;
+        RECT 29.415 0.000 29.705 0.500 ;
     END
   END in7
   PIN in8
@@ -89,7 +89,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 36.785 0.000 37.075 0.500 ;
+        RECT 34.265 0.000 34.555 0.500 ;
     END
   END in8
   PIN in9
@@ -97,7 +97,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 41.995 0.000 42.285 0.500 ;
+        RECT 39.115 0.000 39.405 0.500 ;
     END
   END in9
   PIN in10
@@ -105,7 +105,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 47.205 0.000 47.495 0.500 ;
+        RECT 43.965 0.000 44.255 0.500 ;
     END
   END in10
   PIN in11
@@ -113,7 +113,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 52.415 0.000 52.705 0.500 ;
+        RECT 48.815 0.000 49.105 0.500 ;
     END
   END in11
   PIN in12
@@ -121,7 +121,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 57.625 0.000 57.915 0.500 ;
+        RECT 53.665 0.000 53.955 0.500 ;
     END
   END in12
   PIN in13
@@ -129,7 +129,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 62.835 0.000 63.125 0.500 ;
+        RECT 58.515 0.000 58.805 0.500 ;
     END
   END in13
   PIN in14
@@ -137,7 +137,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 68.045 0.000 68.335 0.500 ;
+        RECT 63.365 0.000 63.655 0.500 ;
     END
   END in14
   PIN in15
@@ -145,7 +145,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 73.255 0.000 73.545 0.500 ;
+        RECT 68.215 0.000 68.505 0.500 ;
     END
   END in15
   PIN in16
@@ -153,7 +153,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 78.465 0.000 78.755 0.500 ;
+        RECT 73.065 0.000 73.355 0.500 ;
     END
   END in16
   PIN in17
@@ -161,7 +161,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 83.675 0.000 83.965 0.500 ;
+        RECT 77.915 0.000 78.205 0.500 ;
     END
   END in17
   PIN in18
@@ -169,7 +169,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 88.885 0.000 89.175 0.500 ;
+        RECT 82.765 0.000 83.055 0.500 ;
     END
   END in18
   PIN in19
@@ -177,7 +177,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 94.095 0.000 94.385 0.500 ;
+        RECT 87.615 0.000 87.905 0.500 ;
     END
   END in19
   PIN in20
@@ -185,7 +185,7 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 99.305 0.000 99.595 0.500 ;
+        RECT 92.465 0.000 92.755 0.500 ;
     END
   END in20
   PIN vx
@@ -193,54 +193,54 @@ MACRO psd_chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 105.025 0.000 105.315 0.500 ;
+        RECT 97.825 0.000 98.115 0.500 ;
     END
   END vx
   OBS
     LAYER Metal1 ;
       RECT 0.315 0.000 0.605 0.290 ;
-      RECT 5.525 0.000 5.815 0.290 ;
-      RECT 10.735 0.000 11.025 0.290 ;
-      RECT 15.945 0.000 16.235 0.290 ;
-      RECT 21.155 0.000 21.445 0.290 ;
-      RECT 26.365 0.000 26.655 0.290 ;
-      RECT 31.575 0.000 31.865 0.290 ;
-      RECT 36.785 0.000 37.075 0.290 ;
-      RECT 41.995 0.000 42.285 0.290 ;
-      RECT 47.205 0.000 47.495 0.290 ;
-      RECT 52.415 0.000 52.705 0.290 ;
-      RECT 57.625 0.000 57.915 0.290 ;
-      RECT 62.835 0.000 63.125 0.290 ;
-      RECT 68.045 0.000 68.335 0.290 ;
-      RECT 73.255 0.000 73.545 0.290 ;
-      RECT 78.465 0.000 78.755 0.290 ;
-      RECT 83.675 0.000 83.965 0.290 ;
-      RECT 88.885 0.000 89.175 0.290 ;
-      RECT 94.095 0.000 94.385 0.290 ;
-      RECT 99.305 0.000 99.595 0.290 ;
-      RECT 105.025 0.000 105.315 0.290 ;
-      RECT 0.380 0.290 0.540 4.115 ;
-      RECT 5.590 0.290 5.750 4.115 ;
-      RECT 10.800 0.290 10.960 4.115 ;
-      RECT 16.010 0.290 16.170 4.115 ;
-      RECT 21.220 0.290 21.380 4.115 ;
-      RECT 26.430 0.290 26.590 4.115 ;
-      RECT 31.640 0.290 31.800 4.115 ;
-      RECT 36.850 0.290 37.010 4.115 ;
-      RECT 42.060 0.290 42.220 4.115 ;
-      RECT 47.270 0.290 47.430 4.115 ;
-      RECT 52.480 0.290 52.640 4.115 ;
-      RECT 57.690 0.290 57.850 4.115 ;
-      RECT 62.900 0.290 63.060 4.115 ;
-      RECT 68.110 0.290 68.270 4.115 ;
-      RECT 73.320 0.290 73.480 4.115 ;
-      RECT 78.530 0.290 78.690 4.115 ;
-      RECT 83.740 0.290 83.900 4.115 ;
-      RECT 88.950 0.290 89.110 4.115 ;
-      RECT 94.160 0.290 94.320 4.115 ;
-      RECT 99.370 0.290 99.530 4.115 ;
-      RECT 105.090 0.290 105.250 4.115 ;
-      RECT 99.880 0.455 100.040 4.465 ;
+      RECT 5.165 0.000 5.455 0.290 ;
+      RECT 10.015 0.000 10.305 0.290 ;
+      RECT 14.865 0.000 15.155 0.290 ;
+      RECT 19.715 0.000 20.005 0.290 ;
+      RECT 24.565 0.000 24.855 0.290 ;
+      RECT 29.415 0.000 29.705 0.290 ;
+      RECT 34.265 0.000 34.555 0.290 ;
+      RECT 39.115 0.000 39.405 0.290 ;
+      RECT 43.965 0.000 44.255 0.290 ;
+      RECT 48.815 0.000 49.105 0.290 ;
+      RECT 53.665 0.000 53.955 0.290 ;
+      RECT 58.515 0.000 58.805 0.290 ;
+      RECT 63.365 0.000 63.655 0.290 ;
+      RECT 68.215 0.000 68.505 0.290 ;
+      RECT 73.065 0.000 73.355 0.290 ;
+      RECT 77.915 0.000 78.205 0.290 ;
+      RECT 82.765 0.000 83.055 0.290 ;
+      RECT 87.615 0.000 87.905 0.290 ;
+      RECT 92.465 0.000 92.755 0.290 ;
+      RECT 97.825 0.000 98.115 0.290 ;
+      RECT 0.380 0.290 0.540 4.445 ;
+      RECT 5.230 0.290 5.390 4.445 ;
+      RECT 10.080 0.290 10.240 4.445 ;
+      RECT 14.930 0.290 15.090 4.445 ;
+      RECT 19.780 0.290 19.940 4.445 ;
+      RECT 24.630 0.290 24.790 4.445 ;
+      RECT 29.480 0.290 29.640 4.445 ;
+      RECT 34.330 0.290 34.490 4.445 ;
+      RECT 39.180 0.290 39.340 4.445 ;
+      RECT 44.030 0.290 44.190 4.445 ;
+      RECT 48.880 0.290 49.040 4.445 ;
+      RECT 53.730 0.290 53.890 4.445 ;
+      RECT 58.580 0.290 58.740 4.445 ;
+      RECT 63.430 0.290 63.590 4.445 ;
+      RECT 68.280 0.290 68.440 4.445 ;
+      RECT 73.130 0.290 73.290 4.445 ;
+      RECT 77.980 0.290 78.140 4.445 ;
+      RECT 82.830 0.290 82.990 4.445 ;
+      RECT 87.680 0.290 87.840 4.445 ;
+      RECT 92.530 0.290 92.690 4.445 ;
+      RECT 97.890 0.290 98.050 4.445 ;
+      RECT 93.040 0.445 93.200 4.785 ;
   END
 END psd_chain
 

@@ -47,4 +47,8 @@ def bias_subcircuit(devices: dict) -> Subcircuit:
     body += sized("Mcopy2", devices["copy"], "sum", "gate2", "vmc", "vmc")
     body += sized("Msum", devices["vg_sink"], "sum", "sum", "vss", "vss")
     body += sized("Mvg", devices["vg_sink"], "vg", "sum", "vss", "vss")
+
+    # start-up of the vg loop: a least current into the sink's diode, so
+    # that the replica never carries less and the chain is never off
+    body += sized("Mstartvg", devices["vg_start"], "sum", "vbp", "vdd", "vdd")
     return Subcircuit(name=CELL, ports=PORTS, devices=body)

@@ -184,7 +184,7 @@ def buffer_nodes(context: Context, devices: dict, corner: str, load: float) -> d
 def check_buffer(context: Context, devices: dict) -> None:
     spec = context.spec
     half = BIAS.amplifier_tail / 2
-    largest = spec.alpha * spec.input_max + BIAS.leakage
+    largest = context.replica_current(spec.input_max) + BIAS.leakage
     for corner in context.corners:
         light, heavy = buffer_nodes(context, devices, corner, 0.0), buffer_nodes(context, devices, corner, largest)
         context.check(f"vx amplifier tail saturated at {corner}", light["tail"],
@@ -248,13 +248,13 @@ def size_sink(context: Context, devices: dict) -> dict:
     """An nMOS mirror whose diode keeps its zero-drive current a floor ratio
     below the least replica current at every corner, so narrow and long."""
     spec, design = context.spec, context.design
-    least = spec.alpha * spec.input_min
+    least = context.replica_current(spec.input_min)
     width = design.narrow_width
     per_square = {name: zero_drive(context, name, replace(devices["bias"], w=width, l=100.0)) * 100.0 / width
                   for name in context.corners}
     corner, leakiest = pick_worst(per_square)
     length = snap_up(width * design.diode_floor_ratio * leakiest / least)
-    sink = context.device("vg_sink", NMOS, width, length, spec.alpha * spec.input_max,
+    sink = context.device("vg_sink", NMOS, width, length, context.replica_current(spec.input_max),
                           f"floor of the diode at {corner}")
     for name in context.corners:
         context.check(f"vg sink floor at {name}", least / zero_drive(context, name, sink), design.diode_floor_ratio,
@@ -264,7 +264,7 @@ def size_sink(context: Context, devices: dict) -> dict:
 
 def check_sink(context: Context, devices: dict) -> None:
     spec, vx = context.spec, context.design.vx
-    largest = spec.alpha * spec.input_max
+    largest = context.replica_current(spec.input_max)
     sink, copy = devices["vg_sink"], devices["copy"]
     for corner in context.corners:
         vg = vx - replica_vsg(context, corner, devices["chain"], largest)
@@ -273,6 +273,30 @@ def check_sink(context: Context, devices: dict) -> None:
         greatest = max(drop(context, devices, corner, 0.0), drop(context, devices, corner, BIAS.rail_load))
         context.check(f"copies saturated at {corner}", spec.vdd - greatest - total,
                       need(context, corner, copy, largest), "V", "min")
+
+
+# start-up of the vg loop
+
+def size_vg_start(context: Context, devices: dict) -> dict:
+    """A copy of the normalizer's tail at the start-up current into the vg
+    sink's diode, so that the replica always carries at least that current.
+    With the chain off, the conveyors carry almost nothing, the copies give
+    the sink's diode less than its own leakage, and vg rises to vx: the loop
+    has a second DC state. With this current the chain carries at least it
+    from its ends whatever the input, the conveyors carry a share of that,
+    and since alpha exceeds the chain's load at the middle node each round of
+    the loop returns more than it started with, so that state is gone. It
+    stays on in operation, so it counts in alpha at the least input."""
+    spec, design = context.spec, context.design
+    tail = devices["tail"]
+    current = context.start_current
+    start = sized_squares(context, "vg_start", PMOS, (tail.w / tail.l) * current / spec.ib, current,
+                          "start-up current of the vg loop, a copy of the tail", width=design.narrow_width)
+    largest = context.replica_current(spec.input_max)
+    for corner in context.corners:
+        context.check(f"vg start-up saturated at {corner}", spec.vdd - drive(context, corner, devices["vg_sink"], largest),
+                      need(context, corner, start, current), "V", "min")
+    return {"vg_start": start}
 
 
 # start-up of the vmc rail
@@ -316,7 +340,7 @@ def supply_current(context: Context, devices: dict, corner: str) -> float:
     spec = context.spec
     divider_current = divider(context, corner, devices["vx_reference_p"], devices["vx_reference_n"])[0]
     return (spec.iref + spec.ib + divider_current + BIAS.amplifier_tail + BIAS.follower_current +
-            spec.alpha * spec.input_max + BIAS.rail_current + BIAS.reference_current)
+            context.replica_current(spec.input_max) + BIAS.rail_current + BIAS.reference_current)
 
 
 def size_bias(context: Context, devices: dict | None = None) -> dict:
@@ -335,6 +359,7 @@ def size_bias(context: Context, devices: dict | None = None) -> dict:
     cell.update(size_rail(context, known))
     cell.update(size_sink(context, known))
     check_sink(context, dict(known, **cell))
+    cell.update(size_vg_start(context, dict(known, **cell)))
     cell.update(size_start(context, dict(known, **cell)))
     for corner in context.corners:
         context.check(f"bias cell supply current at {corner}", supply_current(context, dict(known, **cell), corner),

@@ -22,7 +22,7 @@ def dummy_current(context: Context, corner: str, dummy: SizedDevice, vsg: float)
 
 def cancel_current(context: Context, corner: str, devices: dict, current: float) -> float:
     """The dummy's current when the chain carries a total input current."""
-    vsg = replica_vsg(context, corner, devices["chain"], context.spec.alpha * current)
+    vsg = replica_vsg(context, corner, devices["chain"], context.replica_current(current))
     return dummy_current(context, corner, devices["dummy"], vsg)
 
 
@@ -99,7 +99,7 @@ def size_cancel_amplifier(context: Context, devices: dict) -> dict:
     their sum is least at ff and 85 C."""
     spec, design = context.spec, context.design
     vx = design.vx
-    vsg = replica_vsg(context, "ff_hot", devices["chain"], spec.alpha * spec.input_min)
+    vsg = replica_vsg(context, "ff_hot", devices["chain"], context.replica_current(spec.input_min))
     current = dummy_current(context, "ff_hot", devices["dummy"], vsg)
     rate = (dummy_current(context, "ff_hot", devices["dummy"], vsg + 1e-3) - current) / 1e-3
     a_vt = context.pelgrom[NMOS].a_vt

@@ -32,7 +32,7 @@ def size_chain(context: Context) -> dict:
     chain_sigma = context.share("chain") / 100 * context.u_cold / context.chain_split
     area = mismatch_area(context.pelgrom[PMOS].a_vt, chain_sigma)
     w, l = shape(area, SQUARE)
-    corner, most = diode_squares(context, spec.alpha * spec.input_min, w, l)
+    corner, most = diode_squares(context, context.replica_current(spec.input_min), w, l)
     w, l = shape(area, min(SQUARE, most))
     if w / l > most:
         w = snap_down(l * most)
@@ -41,10 +41,11 @@ def size_chain(context: Context) -> dict:
         w, l = spec.chain.w, spec.chain.l
     if w > MAX_FINGER_UM or l > MAX_FINGER_UM:
         raise SizingError(f"a chain device of {w} by {l} um does not fit one finger")
-    context.check(f"replica floor at {corner}", spec.alpha * spec.input_min / zero_drive(context, corner, w, l),
+    context.check(f"replica floor at {corner}",
+                  context.replica_current(spec.input_min) / zero_drive(context, corner, w, l),
                   context.design.diode_floor_ratio, "", "min")
 
-    largest = spec.alpha * spec.input_max
+    largest = context.replica_current(spec.input_max)
     chain = context.device("chain", PMOS, w, l, largest, "mismatch (area), square within the replica's floor")
     replica = context.device("replica", PMOS, w, l, largest, "copy of a chain device")
     dummy = SizedDevice(name="dummy", model=PMOS, w=w, l=l, fingers=1, series=1, current=0.0, gm_over_id=0.0,

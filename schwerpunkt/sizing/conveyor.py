@@ -105,7 +105,7 @@ def size_amplifier(context: Context) -> dict:
     the first stage sits balanced."""
     spec, design = context.spec, context.design
     conveyor_sigma = (context.share("amplifier") / 100 * spec.chain_devices * thermal_voltage(0.0) /
-                      (spec.alpha * SQRT2))
+                      (context.alpha_least * SQRT2))
     input_sigma = conveyor_sigma * math.sqrt(1 - design.load_share) / SQRT2
     input_area = mismatch_area(context.pelgrom[NMOS].a_vt, input_sigma)
     w, l = shape(input_area, design.amplifier_squares)

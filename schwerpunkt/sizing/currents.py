@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import math
+
 from ..kit import PMOS
 from ..tables import diffusion_geometry
 from .rules import Context, SizedDevice
@@ -23,15 +25,23 @@ def gate_drawn(context: Context, model: str, corner: str, device: SizedDevice, s
 
 def gate_into(context: Context, model: str, corner: str, device: SizedDevice, source: float, drain: float,
               gate: float) -> float:
-    """Current into the gate of one device, which its gate node gives up. In a
-    saturated stack the inner nodes sit near the source, so every segment but
-    the one at the drain is taken with both ends at the source."""
+    """Current into the gate of one device, which its gate node gives up. In
+    a saturated stack in weak inversion the inner nodes sit near the source:
+    the top series - k segments carry the whole current as one saturated
+    device, so node k sits n UT ln(series / (series - k)) above the source,
+    and each segment is taken between its two nodes, the top one up to the
+    drain. A segment's gate current follows its channel charge, so a few
+    tens of millivolts matter."""
     sign = -1.0 if model == PMOS else 1.0
     table = context.tables.gate_split(model, context.corners[corner])
-    segment = device.l / device.series
+    channel = context.table(model, corner, device.w, device.l)
+    n_ut = channel.slope * channel.ut
+    series = device.series
+    segment = device.l / series
     at_source = sign * (gate - source)
-    inner = (device.series - 1) * table.current(device.w, segment, at_source, at_source)
-    return inner + table.current(device.w, segment, at_source, sign * (gate - drain))
+    # gate over each node, the source first, the drain last
+    over = [at_source - n_ut * math.log(series / (series - k)) for k in range(series)] + [sign * (gate - drain)]
+    return sum(table.current(device.w, segment, over[k], over[k + 1]) for k in range(series))
 
 
 def junction_drawn(context: Context, corner: str, device: SizedDevice, reverse: float, which: str = "d") -> float:

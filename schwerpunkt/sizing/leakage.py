@@ -93,8 +93,8 @@ def leakage_at(context: Context, corner: str, devices: dict, spot: int) -> Leaka
     spec = context.spec
     chain = devices["chain"]
     table = context.table(PMOS, corner, chain.w, chain.l)
-    vsg = replica_vsg(context, corner, chain, spec.alpha * spec.input_min)
-    device_current = spec.alpha * spec.input_min / (1 - math.exp(-vsg / table.ut))
+    vsg = replica_vsg(context, corner, chain, context.replica_current(spec.input_min))
+    device_current = context.replica_current(spec.input_min) / (1 - math.exp(-vsg / table.ut))
     gate, junction = chain_terms(context, corner, devices, spot, context.design.vx - vsg, device_current)
 
     first = spec.input_min * (spec.nodes - spot) / (spec.nodes - 1)

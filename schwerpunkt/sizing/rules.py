@@ -60,6 +60,7 @@ class Design:
     load_squares: float = 2.0
     second_length: float = 5.0
     second_current: float = 100e-9
+    start_ratio: float = 1.0
     budget: Budget = field(default_factory=Budget)
 
 
@@ -228,6 +229,22 @@ class Context:
     @property
     def vmc(self) -> float:
         return self.spec.vdd - self.design.vmc_drop
+
+    @property
+    def start_current(self) -> float:
+        """The replica's minimum current, which the start-up path adds to
+        alpha (I1 + I2) so that the vg loop has no state with the chain off."""
+        return self.design.start_ratio * self.spec.input_min
+
+    def replica_current(self, total: float) -> float:
+        """Current of the replica, and so of each chain device, for a total input."""
+        return self.spec.alpha * total + self.start_current
+
+    @property
+    def alpha_least(self) -> float:
+        """Ratio of a chain device's current to the input at the least input,
+        where the start-up current adds most to alpha."""
+        return self.replica_current(self.spec.input_min) / self.spec.input_min
 
     @property
     def smallest_end_current(self) -> float:

@@ -56,7 +56,7 @@ class Engine(Context):
         spread = math.hypot(mirror.gm_over_id * mirror.sigma_vt,
                             self.pelgrom[NMOS].a_beta / math.sqrt(mirror.area))
         values = {
-            "amplifier": (100 * spec.alpha / spec.chain_devices * SQRT2 * amplifier_offset(self, devices) /
+            "amplifier": (100 * self.alpha_least / spec.chain_devices * SQRT2 * amplifier_offset(self, devices) /
                           thermal_voltage(0.0)),
             "chain": 100 * self.chain_split * devices["chain"].sigma_vt / u,
             "mc": 100 * SQRT2 * devices["mc"].sigma_vt / (4 * u),
