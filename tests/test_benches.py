@@ -342,9 +342,7 @@ def sensor(kit):
     return stand_in()
 
 
-@pytest.mark.parametrize("iin", ["1n", pytest.param("10n", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: at 10 nA the stand-in's solve for node 13 lands on the chain-off state, "
-                        "which the bench refuses; the vg loop has no start-up path yet"))])
+@pytest.mark.parametrize("iin", ["1n", "10n"])
 def test_the_stand_in_sensor_gives_figures(tmp_path, sensor, iin):
     returncode, log, figures = run_bench("position", sensor[0], tmp_path, iin=iin, models=True)
     assert returncode == 0 and "Error" not in log
@@ -358,8 +356,8 @@ def test_the_stand_in_sensor_gives_figures(tmp_path, sensor, iin):
 def test_the_driven_denominator_matches_the_mc_currents(tmp_path, sensor):
     # a second simulation: the same driven point, read against both Mc currents
     deck = (BENCHES / "position.sp").read_text().split(".control")[0]
-    deck = deck.replace("Iin1 in1 vss dc {iin}", "Iin1 in1 vss dc 0").replace("Iin8 in8 vss dc 0",
-                                                                               "Iin8 in8 vss dc {iin}")
+    assert "Vpos pos 0 1" in deck
+    deck = deck.replace("Vpos pos 0 1", "Vpos pos 0 8")
     mc = sensor[1]
     probes = [f"@n.xpsd.xconv{index}.{mc}.nsg13_lv_pmos[ids]" for index in (1, 2)]
     control = [".control", "set num_threads=1", "save all " + " ".join(probes), "dc vdrive 0 1 1", "let step = i(vout)[1] - i(vout)[0]",
