@@ -31,10 +31,32 @@ a change, and they gate nothing until the part that they test is mended.
        The whole current that an idle Mc puts into its end node is still
        within 6 % of ngspice, because its junction and gate current dominate.
      - A drain-current table at the idle Mc's own drain voltage
-   * - ``tests/test_benches.py::test_the_stand_in_sensor_gives_figures[10n]``
-     - The position bench on the stand-in sensor (the core with ideal
-       references) at 10 nA, tt, 27 C: the solve for node 13 lands on the
-       chain-off state (a node below ground, vg high), and the bench refuses
-       it. Every solve starts again from source stepping, so either of the
-       loop's two DC states can come out.
-     - The start-up path of the vg loop (plan, "Start-up")
+   * - ``tests/test_opcheck_sensor.py::test_whole_sensor_at_tt_within_tolerance``
+       and the whole-sensor part of ``make opcheck``
+     - Three node voltages of the whole sensor lie outside the 10 mV that
+       the sizing is held to, at tt 1 nA and 10 nA and at ff, 85 C: the
+       tail node of the vx amplifier (20 to 22 mV low in ngspice), the gate
+       of the vx follower (28 mV high; the body-effect tables stop at a
+       source of 0.6 V, the follower's source is at 0.69 V) and the tail
+       node of the dummy conveyor's amplifier (14 mV low). Every device
+       current and every other node is within its tolerance. ``make
+       opcheck`` prints these as listed misses, and fails on any other
+       miss and on a listed one that is met.
+     - Body-effect tables to the follower's source voltage, and the tail
+       node computed with the input pair's body effect
+   * - The whole-sensor part of ``make opcheck`` at ss, 0 C
+     - ngspice finds no operating point of the whole sensor at ss, 0 C:
+       gmin and source stepping fail, and the transient op that follows
+       returns a state that breaks Kirchhoff's current law. The position
+       and center benches fail there in the same way.
+     - Not found yet; see the pending rows of the schematic benches
+   * - ``tests/test_hand_checks.py::test_audit_2_amplifier_input_vgs_in_its_real_bias``
+     - The conveyor's input device is now 11.85 um long, drawn as a stack of
+       two 5.925 um segments. ngspice gives the stack a VGS 7 to 8 mV above
+       the sizing's figure at tt, ss 0 C and ff 85 C, against 5 mV allowed. At
+       tt, 100 nA, a single 11.85 um device has a VGS of 115.1 mV and the
+       stack 128.2 mV: the tables hold single devices (the nearest
+       characterised length), and the segments' own threshold and the body
+       effect of the upper segment add the rest. The same stacks likely give
+       the tail-node misses of the whole sensor in ``make opcheck``.
+     - Tables of stacked devices, characterised at the segment length

@@ -192,6 +192,67 @@ inversion and fails it, and so does the input's VGS with the source at the
 bulk. In the run of this commit all 56 comparisons were within tolerance,
 with both ends within 50 uV of vx.
 
+It then runs the same four cases on the whole sensor, the cell ``psd`` from
+``build/views/psd.spice``, fed only by vdd, an ideal 100 nA into ``iref``,
+ideal sinks on the inputs and ``iout`` held at 0.6 V. Every device with a
+defined current is held to the current that the sizing gives it in that
+case, within 25 %. The replica, ``Mvg`` and ``Msum`` carry alpha (I1 + I2)
+plus the start-up current, the chain devices carry the end current of their
+side of the spot (one row per side, the device furthest out), the follower
+carries its bleed plus the replica's current, and the shunt carries the rail
+current less what both Mc, the copies and the dummy's conveyor draw from
+vmc. The dummies, the follower's gate capacitor and the two start-up devices
+of the rail, which are off, are listed as not compared. The node voltages
+are held to the sizing's own figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Prediction
+     - Tolerance
+   * - vx
+     - the design's vx
+     - 60 mV, the bias cell's own
+   * - vx reference
+     - the divider's solution
+     - 10 mV
+   * - vmc
+     - vdd less the rail's drop at its load
+     - 10 mV
+   * - vg
+     - vx less the replica's VSG at its current
+     - 10 mV
+   * - Mc gates, translinear tail
+     - from vmc, as in the core
+     - 10 mV
+   * - Amplifier and buffer nodes
+     - at the simulated vx
+     - 10 mV
+   * - Bias diodes, vmc reference, vg sink
+     - VGS of the diode at its current
+     - 10 mV
+   * - Both ends, the dummy's node
+     - the simulated vx
+     - 1 mV
+
+Nodes that hang from vx or vmc are predicted from the simulated vx and vmc,
+so that an error of either counts once, in its own row. The deck leaves
+ngspice's gmin stepping at its default. A point that ngspice could solve
+only with its transient op fallback fails, because at ss, 0 C that fallback
+has returned points that break Kirchhoff's current law.
+
+In the ``make opcheck`` run made for the commit that added this part, 250 of
+the 336 whole-sensor comparisons were within tolerance. The misses are nine
+node voltages at tt (1 nA and 10 nA) and at ff, 85 C: the vx amplifier's
+tail node 20 to 22 mV below the sizing's figure, the vx follower's gate
+28 mV above it, and the dummy conveyor's tail node 14 mV below it; and the
+whole case at ss, 0 C, where ngspice finds no operating point. All device
+currents in the three solved cases were within 25 %. These are listed misses
+(Listed misses, in the project's documents), printed as such and gating
+nothing; ``make opcheck`` fails on any other miss, on any miss of the core,
+and on a listed miss that is met.
+
 Open findings
 -------------
 

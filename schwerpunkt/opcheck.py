@@ -3,11 +3,12 @@
 from __future__ import annotations
 
 import argparse
+import copy
 import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import DATA, LIMITS
@@ -15,12 +16,16 @@ from .characterise import CharacteriseError, read_corners, run_deck
 from .circuits.chain import CELL as CHAIN
 from .circuits.conveyor import CELL as CONVEYOR, conveyor_subcircuit
 from .circuits.normalizer import CELL as NORMALIZER, normalizer_subcircuit
+from .circuits.sensor import CELL as SENSOR, sensor_subcircuits
 from .kit import KitError, kit_root, load_kit, load_pelgrom
 from .netlist import NetlistError, write_spice
 from .sizing import Engine, SizingError
+from .sizing.bias import BIAS, buffer_nodes, divider, drive, drop
+from .sizing.cancel import cancel_delivered
+from .sizing.chain import replica_vsg
 from .sizing.conveyor import amplifier_nodes, mc_gate_voltage
 from .sizing.normalizer import tail_rise
-from .spec import PositionSensorSpec, SpecError, load_spec
+from .spec import DeviceSize, PositionSensorSpec, SpecError, load_spec
 from .tables import TableError, Tables
 
 VOLTAGE_TOLERANCE = 0.010
@@ -29,11 +34,28 @@ OUTPUT_TOLERANCE = 0.02
 END_TOLERANCE = 1e-3
 COPY_DRAIN = 0.5
 OUTPUT_VOLTAGE = 0.6
+MOST_WORKERS = 4
+SOLVE = "solved by the transient op"
 CASES = (("tt", "largest"), ("tt", "smallest"), ("ss_cold", "largest"), ("ff_hot", "smallest"))
 
 
 class OpcheckError(RuntimeError):
     pass
+
+
+# Listed misses of the whole sensor (the project's list of listed misses). They
+# are printed and gate nothing; any other miss fails the run, and so does a
+# listed miss that is met, so that the list shrinks with every mend. A corner
+# listed whole is one whose operating point is not solved, where no comparison
+# means anything; it is met once its solve is.
+LISTED_CORNERS = {
+    "ss_cold": "no operating point: gmin and source stepping fail and the transient op returns a non-solution",
+}
+LISTED_QUANTITIES = {
+    "vx amplifier tail node": "the sizing's tail node is 20 to 22 mV above ngspice's",
+    "vx follower gate": "the follower's body effect lies outside the tables (source at 0.69 V, tables to 0.6 V)",
+    "cancel.conveyor amplifier tail node": "the sizing's tail node is 14 mV above ngspice's",
+}
 
 
 @dataclass(frozen=True)
@@ -239,14 +261,322 @@ def compare(case: str, predicted: dict, simulated: dict, ib: float) -> list:
     return items
 
 
-def opcheck(spec: PositionSensorSpec, engine: Engine, chain_netlist: Path, workers: int, runs: Path) -> list:
+# the whole sensor in its own bias
+
+SKIPPED = (
+    ("psd_cancel", r"Mdummy\d+", "gate area on vg with source and drain on one node, so no channel current"),
+    ("psd_bias", r"Mcap", "gate capacitor on the follower gate, no channel current"),
+    ("psd_bias", r"Mstart[12]", "off at the rail's drop, where the sizing bounds its leakage and gives no current"),
+)
+AMPLIFIERS = (("conveyor1", "amp_input"), ("conveyor2", "amp_input"), ("cancel.conveyor", "cancel_amp_input"))
+
+
+@dataclass(frozen=True)
+class Place:
+    """A device of the sensor netlist, by its instance path from the top cell.
+    A stack is probed at its drain segment."""
+
+    path: tuple
+    cell: str
+    name: str
+    segment: str
+    model: str
+
+    @property
+    def key(self) -> str:
+        return ".".join(self.path + (self.name,))
+
+    @property
+    def probe(self) -> str:
+        instances = "".join(f"x{part.lower()}." for part in self.path)
+        return f"@n.x{SENSOR}.{instances}x{self.segment.lower()}.n{self.model}[ids]"
+
+    @property
+    def skipped(self) -> str | None:
+        for cell, pattern, reason in SKIPPED:
+            if self.cell == cell and re.fullmatch(pattern, self.name):
+                return reason
+        return None
+
+
+def with_chain(spec: PositionSensorSpec, devices: dict) -> PositionSensorSpec:
+    if spec.chain is not None:
+        return spec
+    return replace(spec, chain=DeviceSize(w=devices["chain"].w, l=devices["chain"].l))
+
+
+def places(spec: PositionSensorSpec, devices: dict) -> list:
+    """Every device of the sensor as the netlist draws it, a stack once."""
+    cells = {cell.name: cell for cell in sensor_subcircuits(with_chain(spec, devices), devices)}
+    found = []
+
+    def walk(cell: str, path: tuple) -> None:
+        for device in cells[cell].devices:
+            match = re.fullmatch(r"(.+)_(\d+)", device.name)
+            if match is None or match.group(2) == "0":
+                name = match.group(1) if match else device.name
+                found.append(Place(path, cell, name, device.name, device.model))
+        for instance in cells[cell].instances:
+            walk(instance.cell, path + (instance.name,))
+
+    walk(SENSOR, ())
+    return found
+
+
+def check_netlist(netlist: Path, spec: PositionSensorSpec, devices: dict) -> None:
+    """The sensor netlist must be the one that the sizing draws today."""
+    if not netlist.is_file():
+        raise OpcheckError(f"sensor netlist {netlist} is missing; run make build first")
+    fresh = write_spice(sensor_subcircuits(with_chain(spec, devices), devices), SENSOR)
+
+    def body(text: str) -> list:
+        return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+    if body(netlist.read_text()) != body(fresh):
+        raise OpcheckError(f"sensor netlist {netlist} differs from the sizing; run make build first")
+
+
+def sensor_nodes(spec: PositionSensorSpec) -> dict:
+    """Node voltages of the whole sensor: vector, label and tolerance."""
+    rows = {
+        "vx": ("v(xpsd.vx)", "vx", BIAS.vx_tolerance),
+        "vref": ("v(xpsd.xbias.vref)", "vx reference", VOLTAGE_TOLERANCE),
+        "vbn": ("v(iref)", "nMOS bias diode", VOLTAGE_TOLERANCE),
+        "vbp": ("v(xpsd.vbp)", "pMOS bias diode", VOLTAGE_TOLERANCE),
+        "buffer_tail": ("v(xpsd.xbias.tail)", "vx amplifier tail node", VOLTAGE_TOLERANCE),
+        "buffer_diode": ("v(xpsd.xbias.diode)", "vx amplifier diode node", VOLTAGE_TOLERANCE),
+        "follow": ("v(xpsd.xbias.follow)", "vx follower gate", VOLTAGE_TOLERANCE),
+        "vset": ("v(xpsd.xbias.vset)", "vmc reference diode", VOLTAGE_TOLERANCE),
+        "vmc": ("v(xpsd.vmc)", "vmc", VOLTAGE_TOLERANCE),
+        "vg": ("v(xpsd.vg)", "vg", VOLTAGE_TOLERANCE),
+        "sum": ("v(xpsd.xbias.sum)", "vg sink diode", VOLTAGE_TOLERANCE),
+        "end1": ("v(in1)", "end 1 at vx", END_TOLERANCE),
+        "end2": (f"v(in{spec.nodes})", "end 2 at vx", END_TOLERANCE),
+        "dummy": ("v(xpsd.xcancel.dn)", "dummy node at vx", END_TOLERANCE),
+        "gate1": ("v(xpsd.gate1)", "Mc gate, node-1 end", VOLTAGE_TOLERANCE),
+        "gate2": ("v(xpsd.gate2)", "Mc gate, far end", VOLTAGE_TOLERANCE),
+        "normalizer_tail": ("v(xpsd.xnormalizer.tail)", "translinear tail node", VOLTAGE_TOLERANCE),
+    }
+    for name, _ in AMPLIFIERS:
+        prefix = "".join(f"x{part}." for part in name.split("."))
+        for node, label in (("tail", "tail node"), ("diode", "diode node"), ("first", "first-stage output")):
+            rows[f"{name}.{node}"] = (f"v(xpsd.{prefix}{node})", f"{name} amplifier {label}", VOLTAGE_TOLERANCE)
+    return rows
+
+
+def sensor_vectors(spec: PositionSensorSpec, devices: dict) -> dict:
+    """Every vector that the sensor deck prints, by key."""
+    vectors = {key: row[0] for key, row in sensor_nodes(spec).items()}
+    vectors.update({place.key: place.probe for place in places(spec, devices) if place.skipped is None})
+    vectors["output"] = "i(vout)"
+    return vectors
+
+
+def sensor_deck(spec: PositionSensorSpec, netlist: Path, corner, current: float, vectors: list) -> str:
+    """One operating point of psd with the input on the spot node, every
+    other input an idle sink."""
+    ports = " ".join(f"in{index}" for index in range(1, spec.nodes + 1))
+    spot = spot_node(spec)
+    lines = [f"* whole sensor at {corner.name}",
+             f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}", f".include {netlist}",
+             f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", f"Iref vdd iref {spec.iref:g}",
+             f"Vout iout 0 {OUTPUT_VOLTAGE}", f"X{SENSOR} {ports} iref iout vdd vss {SENSOR}"]
+    lines += [f"Iin{node} in{node} 0 {current if node == spot else 0.0:g}" for node in range(1, spec.nodes + 1)]
+
+    # Unlike the benches, gminsteps stays at its default, so that ngspice
+    # tries gmin stepping before source stepping on the whole sensor.
+    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1", "op"]
+    lines += [f"print {vector}" for vector in vectors]
+    lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_values(text: str, vectors: dict, where: str) -> dict:
+    return {key: printed(text, vector, where) for key, vector in vectors.items()}
+
+
+def end_currents(spec: PositionSensorSpec, current: float) -> tuple:
+    first = current * (spec.nodes - spot_node(spec)) / (spec.nodes - 1)
+    return first, current - first
+
+
+def squares(device) -> float:
+    return device.w / device.l
+
+
+def dummy_mc_current(engine: Engine, devices: dict, corner: str, current: float) -> float:
+    """Current of the dummy's Mc when the chain carries a total input."""
+    replica = engine.replica_current(current)
+    return cancel_delivered(engine, corner, devices, replica_vsg(engine, corner, devices["chain"], replica))
+
+
+def rail_load(engine: Engine, devices: dict, corner: str, current: float) -> float:
+    """Current drawn from vmc: both Mc, the copies into the replica's sink,
+    and the dummy's Mc with its two half copies."""
+    share = squares(devices["cancel_copy"]) / squares(devices["cancel_mc"])
+    return (1 + engine.spec.alpha) * current + (1 + 2 * share) * dummy_mc_current(engine, devices, corner, current)
+
+
+def sensor_currents(engine: Engine, devices: dict, corner: str, current: float) -> dict:
+    """Drain current of every device that carries a defined one, by place key."""
+    spec = engine.spec
+    first, last = end_currents(spec, current)
+    replica = engine.replica_current(current)
+    cancel = dummy_mc_current(engine, devices, corner, current)
+    share = squares(devices["cancel_copy"]) / squares(devices["cancel_mc"])
+    side = spec.ib * first / current
+    values = {}
+
+    # conveyors, the dummy's one included
+    for (name, input_name), end in zip(AMPLIFIERS, (first, last, cancel)):
+        values.update({f"{name}.Mina": devices[input_name].current, f"{name}.Minb": devices[input_name].current,
+                       f"{name}.Mloada": devices["amp_load"].current, f"{name}.Mloadb": devices["amp_load"].current,
+                       f"{name}.Mtail": devices["amp_tail"].current, f"{name}.Msecond": devices["amp_second"].current,
+                       f"{name}.Msink": devices["amp_sink"].current, f"{name}.Mc": end})
+    values["cancel.Mcopy1"] = values["cancel.Mcopy2"] = share * cancel
+
+    # normalizer
+    values.update({"normalizer.Mtail": devices["tail"].current, "normalizer.M3": side,
+                   "normalizer.M4": spec.ib - side, "normalizer.Mn3": side, "normalizer.Mn4": side})
+
+    # bias cell
+    divided = divider(engine, corner, devices["vx_reference_p"], devices["vx_reference_n"])[0]
+    values.update({
+        "bias.Mbias": devices["bias"].current, "bias.Mbiasp": devices["bias"].current,
+        "bias.Mtailp": devices["bias"].current,
+        "bias.Mrefp": divided, "bias.Mrefn": divided,
+        "bias.Mina": devices["vx_input"].current, "bias.Minb": devices["vx_input"].current,
+        "bias.Mloada": devices["vx_load"].current, "bias.Mloadb": devices["vx_load"].current,
+        "bias.Mtail": devices["vx_tail"].current,
+        "bias.Mfollow": BIAS.follower_current + replica, "bias.Mbleed": BIAS.follower_current,
+        "bias.Msource1": BIAS.rail_current / 2, "bias.Msource2": BIAS.rail_current / 2,
+        "bias.Mshunt": BIAS.rail_current - rail_load(engine, devices, corner, current),
+        "bias.Mrefmc": BIAS.reference_current, "bias.Msinkmc": devices["vmc_sink"].current,
+        "bias.Mcopy1": spec.alpha * first, "bias.Mcopy2": spec.alpha * last,
+        "bias.Msum": replica, "bias.Mvg": replica, "bias.Mstartvg": engine.start_current,
+    })
+
+    # chain: each side of the spot carries its end's current
+    spot = spot_node(spec)
+    values.update({f"chain.M{index}": first if index < spot else last for index in range(1, spec.nodes)})
+    values["chain.Mreplica"] = replica
+    return values
+
+
+def sensor_voltages(engine: Engine, devices: dict, corner: str, current: float, simulated: dict) -> dict:
+    """Node voltages by the keys of sensor_nodes, and the output current. Nodes
+    that hang from vx or vmc are predicted from their simulated value, so that
+    an error of vx or vmc counts once, in its own row."""
+    spec, design = engine.spec, engine.design
+    first, last = end_currents(spec, current)
+    replica = engine.replica_current(current)
+    vx, vmc = simulated["vx"], simulated["vmc"]
+    at_vx = copy.copy(engine)
+    at_vx.design = replace(design, vx=vx)
+    buffer = buffer_nodes(at_vx, devices, corner, replica)
+    pair = devices["translinear"]
+    values = {
+        "vx": design.vx,
+        "vref": divider(engine, corner, devices["vx_reference_p"], devices["vx_reference_n"])[1],
+        "vbn": drive(engine, corner, devices["bias"], devices["bias"].current),
+        "vbp": spec.vdd - drive(engine, corner, devices["tail"], devices["bias"].current),
+        "buffer_tail": buffer["tail"],
+        "buffer_diode": buffer["diode"],
+        "follow": buffer["gate"],
+        "vset": spec.vdd - drive(engine, corner, devices["vmc_reference"], BIAS.reference_current),
+        "vmc": spec.vdd - drop(engine, devices, corner, rail_load(engine, devices, corner, current)),
+        "vg": vx - replica_vsg(engine, corner, devices["chain"], replica),
+        "sum": drive(engine, corner, devices["vg_sink"], replica),
+        "end1": vx,
+        "end2": vx,
+        "dummy": vx,
+        "gate1": vmc - engine.vmc + mc_gate_voltage(engine, corner, devices["mc"], first),
+        "gate2": vmc - engine.vmc + mc_gate_voltage(engine, corner, devices["mc"], last),
+        "normalizer_tail": vmc + tail_rise(engine, corner, pair.w, pair.l, devices["mc"], first,
+                                           spec.ib * first / current),
+        "output": spec.ib * (last - first) / current,
+    }
+    for name, input_name in AMPLIFIERS:
+        nodes = amplifier_nodes(at_vx, devices, corner, None, input_name)
+        values.update({f"{name}.tail": nodes["tail"], f"{name}.diode": nodes["diode"],
+                       f"{name}.first": nodes["drain"]})
+    return values
+
+
+def skipped(spec: PositionSensorSpec, devices: dict, currents: dict) -> list:
+    """Devices left out of the comparison, with the reason. A device with
+    neither a prediction nor a reason fails, and so does a prediction for a
+    device that the netlist no longer has."""
+    found = places(spec, devices)
+    known = {place.key for place in found}
+    stale = sorted(set(currents) - known)
+    if stale:
+        raise OpcheckError(f"predictions for devices that the sensor lacks: {', '.join(stale)}")
+    left = [place.key for place in found if place.skipped is None and place.key not in currents]
+    if left:
+        raise OpcheckError(f"no prediction and no reason to skip for {', '.join(left)}")
+    return [(place.key, place.skipped) for place in found if place.skipped is not None]
+
+
+def worst(items: list) -> Comparison:
+    """The comparison furthest out of its tolerance; a value that is not a number counts as furthest."""
+    if not items:
+        raise OpcheckError("no comparison to pick the worst of")
+
+    def distance(item: Comparison) -> float:
+        return abs(item.error) / item.tolerance if math.isfinite(item.simulated) else math.inf
+
+    return max(items, key=distance)
+
+
+def solve_row(case: str, output: str) -> Comparison:
+    """ngspice falls back on a transient op when gmin and source stepping
+    fail, and at ss, 0 C that has returned points that break Kirchhoff's
+    current law without an error, so a point solved that way never passes."""
+    fallback = 1.0 if re.search(r"transient op", output, re.I) else 0.0
+    return Comparison(case, SOLVE, 0.0, fallback, 0.0)
+
+
+def sensor_compare(case: str, spec: PositionSensorSpec, predicted: dict, simulated: dict) -> list:
+    missing = sorted(set(predicted) - set(simulated))
+    if missing:
+        raise OpcheckError(f"{case}: no simulated value for {', '.join(missing)}")
+    nodes = sensor_nodes(spec)
+    items = [Comparison(case, label, predicted[key], simulated[key], tolerance)
+             for key, (_, label, tolerance) in nodes.items()]
+    items.append(Comparison(case, "output current in 2 Ib", predicted["output"] / (2 * spec.ib),
+                            simulated["output"] / (2 * spec.ib), OUTPUT_TOLERANCE))
+
+    # PSP reports ids positive whichever way the channel conducts, so only its size is compared
+    currents = {key: Comparison(case, f"{key} current", value, abs(simulated[key]), CURRENT_TOLERANCE, relative=True)
+                for key, value in predicted.items() if key not in nodes and key != "output"}
+
+    # one row for each side of the spot, the chain device furthest out
+    spot = spot_node(spec)
+    for low, high in ((1, spot - 1), (spot, spec.nodes - 1)):
+        side = [currents.pop(f"chain.M{index}") for index in range(low, high + 1)]
+        item = worst(side)
+        items.append(replace(item, quantity=f"{item.quantity}, worst of M{low} to M{high}"))
+    return items + list(currents.values())
+
+
+def opcheck(spec: PositionSensorSpec, engine: Engine, chain_netlist: Path, sensor_netlist: Path, workers: int,
+            runs: Path) -> tuple:
+    """Comparisons of the core, of the whole sensor, and the devices of the
+    sensor that are not compared."""
     root = kit_root(spec.kit)
     sizing = engine.size()
     devices = sizing.devices
     if not chain_netlist.is_file():
         raise OpcheckError(f"chain netlist {chain_netlist} is missing; run make first")
+    check_netlist(sensor_netlist, spec, devices)
+    vectors = sensor_vectors(spec, devices)
+    left_out = skipped(spec, devices, sensor_currents(engine, devices, "tt", spec.input_max))
 
-    def work(case):
+    def case_of(corner: str, current: float) -> str:
+        return f"{corner}, {current * 1e9:g} nA on node {spot_node(spec)}"
+
+    def core(case):
         corner, level = case
         current = spec.input_max if level == "largest" else spec.input_min
         folder = runs / f"core_{corner}_{level}"
@@ -254,24 +584,72 @@ def opcheck(spec: PositionSensorSpec, engine: Engine, chain_netlist: Path, worke
         run_deck(deck, folder, root, columns=2, least_rows=2)
         simulated = read_probes((folder / "ngspice.out").read_text(), spec, devices)
         predicted = predict(engine, devices, corner, current)
-        return compare(f"{corner}, {current * 1e9:g} nA on node {spot_node(spec)}", predicted, simulated, spec.ib)
+        return compare(case_of(corner, current), predicted, simulated, spec.ib)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return [item for result in pool.map(work, CASES) for item in result]
+    def sensor(case):
+        corner, level = case
+        current = spec.input_max if level == "largest" else spec.input_min
+        folder = runs / f"sensor_{corner}_{level}"
+        deck = sensor_deck(spec, sensor_netlist.resolve(), engine.corners[corner], current, list(vectors.values()))
+        run_deck(deck, folder, root, columns=2, least_rows=2)
+        output = (folder / "ngspice.out").read_text()
+        simulated = read_values(output, vectors, f"the sensor deck in {folder}")
+        predicted = sensor_currents(engine, devices, corner, current)
+        predicted.update(sensor_voltages(engine, devices, corner, current, simulated))
+        return [solve_row(case_of(corner, current), output)] + sensor_compare(case_of(corner, current), spec,
+                                                                               predicted, simulated)
+
+    # at most four ngspice runs at once, because the machine is shared
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, MOST_WORKERS))) as pool:
+        cores = [pool.submit(core, case) for case in CASES]
+        sensors = [pool.submit(sensor, case) for case in CASES]
+        return ([item for future in cores for item in future.result()],
+                [item for future in sensors for item in future.result()], left_out)
 
 
 def table(comparisons: list) -> str:
-    lines = [f"{'case':26} {'quantity':28} {'predicted':>11} {'simulated':>11} {'error':>9} {'allowed':>9}  met"]
+    case = max([4] + [len(item.case) for item in comparisons])
+    quantity = max([8] + [len(item.quantity) for item in comparisons])
+    lines = [f"{'case':{case}} {'quantity':{quantity}} {'predicted':>11} {'simulated':>11} {'error':>9} "
+             f"{'allowed':>9}  met"]
     for item in comparisons:
-        lines.append(f"{item.case:26} {item.quantity:28} {item.predicted:11.4g} {item.simulated:11.4g} "
+        lines.append(f"{item.case:{case}} {item.quantity:{quantity}} {item.predicted:11.4g} {item.simulated:11.4g} "
                      f"{item.error:9.3g} {item.tolerance:9.3g}  {'yes' if item.met else 'NO'}")
     return "\n".join(lines)
+
+
+def skipped_table(left_out: list) -> str:
+    """Skipped devices, one line a reason and cell."""
+    groups = {}
+    for key, reason in left_out:
+        folder, _, name = key.rpartition(".")
+        groups.setdefault((folder, reason), []).append(name)
+    return "\n".join(f"{folder} {', '.join(names)}: {reason}" for (folder, reason), names in groups.items())
+
+
+def listed(item: Comparison) -> str:
+    """The reason that a comparison of the whole sensor is a listed miss, or ''."""
+    corner = item.case.split(",")[0]
+    return LISTED_CORNERS.get(corner, "") or LISTED_QUANTITIES.get(item.quantity, "")
+
+
+def sensor_gate(sensor: list) -> tuple:
+    """Misses that are not listed, listed misses, and listed misses that are met."""
+    unlisted = [item for item in sensor if not item.met and not listed(item)]
+    misses = [item for item in sensor if not item.met and listed(item)]
+    met = [item for item in sensor if item.met and item.case.split(",")[0] not in LISTED_CORNERS
+           and item.quantity in LISTED_QUANTITIES]
+    for corner in LISTED_CORNERS:
+        solves = [item for item in sensor if item.case.split(",")[0] == corner and item.quantity == SOLVE]
+        met += [item for item in solves if item.met]
+    return unlisted, misses, met
 
 
 def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m schwerpunkt.opcheck")
     parser.add_argument("--spec", type=Path, help="specification in TOML (default: the default sensor)")
     parser.add_argument("--netlist", type=Path, default=Path(f"build/views/{CHAIN}.spice"))
+    parser.add_argument("--sensor", type=Path, default=Path(f"build/views/{SENSOR}.spice"))
     parser.add_argument("--data", type=Path, default=DATA)
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--workers", type=int, default=2)
@@ -281,14 +659,32 @@ def main(argv: list | None = None) -> int:
         spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
         engine = Engine(spec, Tables(arguments.data), load_pelgrom(load_kit(spec.kit)),
                         read_corners(arguments.limits))
-        comparisons = opcheck(spec, engine, arguments.netlist, arguments.workers, arguments.runs)
+        core, sensor, left_out = opcheck(spec, engine, arguments.netlist, arguments.sensor, arguments.workers,
+                                         arguments.runs)
     except (OpcheckError, CharacteriseError, SizingError, TableError, KitError, SpecError, NetlistError) as error:
         print(f"opcheck: {error}", file=sys.stderr)
         return 1
-    print(table(comparisons))
-    missed = [item for item in comparisons if not item.met]
-    print(f"opcheck: {len(comparisons) - len(missed)} of {len(comparisons)} comparisons within tolerance")
-    return 1 if missed else 0
+    print("Sensor core with ideal references\n")
+    print(table(core))
+    print("\nWhole sensor in its own bias\n")
+    print(table(sensor))
+    print("\nNot compared\n")
+    print(skipped_table(left_out))
+    print()
+    comparisons = core + sensor
+    unlisted, misses, met = sensor_gate(sensor)
+    for name, items in (("core", core), ("whole sensor", sensor)):
+        print(f"opcheck: {name}, {sum(item.met for item in items)} of {len(items)} comparisons within tolerance")
+    print(f"opcheck: {sum(item.met for item in comparisons)} of {len(comparisons)} comparisons within tolerance")
+    reasons = {}
+    for item in misses:
+        reasons.setdefault(listed(item), []).append(item.case)
+    for reason, cases in reasons.items():
+        print(f"opcheck: listed miss, {len(cases)} comparisons: {reason}")
+    for item in met:
+        print(f"opcheck: a listed miss is met, take it off the list: {item.case}, {item.quantity}")
+    failed = [item for item in core if not item.met] + unlisted + met
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
