@@ -42,7 +42,7 @@ for corner in engine.corners.values():
             deck = [f"* whole sensor leakage at {corner.name}", f".lib cornerMOSlv.lib mos_{corner.process}",
                     f".temp {corner.temp:g}", ".include psd.spice", f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0",
                     f"Iref vdd iref {spec.iref:g}", "Vout iout 0 0.6", f"Iin in{spot} 0 {spec.input_min:g}",
-                    f"Xpsd {ports} iref iout vdd vss psd", ".options gmin=1e-15 abstol=1e-14 gminsteps=0",
+                    f"Xpsd {ports} iref iout vdd vss psd", ".options gmin=1e-15 abstol=1e-14",
                     ".control", "set num_threads=1", "op"] + [f"print {probe}" for probe in probes]
             deck += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
             run_deck("\n".join(deck) + "\n", folder, kit_root(spec.kit), 2, 2)
@@ -51,8 +51,9 @@ for corner in engine.corners.values():
                       for probe in probes}
             nodes = [values[f"v(in{index})"] for index in range(1, spec.nodes + 1)]
             solved = (min(nodes) >= 0 and max(nodes) <= spec.vdd and
-                      abs(values["v(in1)"] - values["v(xpsd.vx)"]) < 1e-3 + (0.1 if spot == 1 else 0) and
-                      abs(values[f"v(in{spec.nodes})"] - values["v(xpsd.vx)"]) < 1e-3 + (0.1 if spot == spec.nodes else 0))
+                      # with the spot on an end node the far end's conveyor is idle by design
+                      abs(values["v(in1)"] - values["v(xpsd.vx)"]) < 1e-3 + (0.1 if spot == spec.nodes else 0) and
+                      abs(values[f"v(in{spec.nodes})"] - values["v(xpsd.vx)"]) < 1e-3 + (0.1 if spot == 1 else 0))
             total = (values[probes[0]] + values[probes[1]] - spec.input_min) * 1e12
             sized = leakage_at(engine, corner.name, devices, spot)
             predicted = (sized.net if label == "on" else sized.net - sized.cancel) * 1e12
