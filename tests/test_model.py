@@ -99,3 +99,34 @@ def test_model_matches_the_chain_voltages_at_the_middle(core):
     model = solve(spot(spec.nodes, 10, 1e-9), spec.alpha, spec.ib, UT)
     simulated = np.array([point[f"v{node}"] for node in range(1, spec.nodes + 1)])
     assert np.max(np.abs(simulated - model.voltages)) < 3e-3
+
+
+# the model against the whole sensor in its own bias, through the position bench
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory, kit):
+    from test_benches import run_bench
+
+    spec = PositionSensorSpec()
+    cell = render(spec)["views/psd.spice"]
+    folder = tmp_path_factory.mktemp("whole")
+    tables = {}
+    for iin in ("1n", "10n"):
+        returncode, log, _ = run_bench("position", cell, folder / iin, iin=iin, models=True)
+        assert returncode == 0 and "Error" not in log, log[-2000:]
+        lines = (folder / iin / "position.txt").read_text().split("\n")
+        assert lines[0].split() == ["position", "io", "idd"]
+        rows = [line.split() for line in lines[1:] if line.strip()]
+        tables[iin] = {int(row[0]): float(row[1]) for row in rows}
+    return spec, tables
+
+
+@pytest.mark.parametrize("iin, current", [("1n", 1e-9), ("10n", 1e-8)])
+def test_model_matches_the_whole_sensor_at_every_position(whole, iin, current):
+    # tt, 27 C; within 2 % of 2 Ib, as for the core: a swapped I1 and I2 moves an
+    # end position by 100 %, a halved Ib by 25 %
+    spec, tables = whole
+    assert sorted(tables[iin]) == list(range(1, spec.nodes + 1))
+    for node, output in tables[iin].items():
+        model = solve(spot(spec.nodes, node, current), spec.alpha, spec.ib, UT)
+        assert output == pytest.approx(model.output, abs=0.02 * 2 * spec.ib), node
