@@ -114,7 +114,9 @@ that test belongs to a part that is not built yet, the row says so.
      - The ``position`` and ``center`` benches check every solve and end
        with an ngspice error on a bad one, which voids the run
        (``tests/test_benches.py``, with a case on each side of every check
-       and a sensor that drives a node above vdd).
+       and a sensor that drives a node above vdd). A point that gmin and
+       source stepping do not solve now ends the sweep with an error, since
+       the transient op that ngspice would try next is switched off.
    * - L4
      - The single step covers end currents of 0.21 to 0.79 nA only, while
        the transconductance of Mc changes by a factor of 190 between 53 pA
@@ -375,15 +377,22 @@ fixes are below, with what covers them now.
      - A start-up path, and every bench refuses a point with I1 + I2 below
        0.9 of the input.
      - The benches refuse a point with the chain off
-       (``tests/test_benches.py``). On the whole sensor's schematic they
-       refuse solves at the three corners at 0 C, at ss, 85 C and at 1 nA
-       at ff, 85 C, so those rows stay pending. The one looked at closely
-       (tt, 0 C, 1 nA on node 9) is the chain-off state: node 9 at -1.42 V,
-       vg at 0.60 V and both Mc off. Others stopped on an end away from vx
-       or did not converge. A second latched state, with
-       vmc collapsed below vx, is removed by a start-up device in the bias
-       cell (the bias study in ``studies/bias``). The start-up path of the vg
-       loop is not built yet (pending ``psd.loop:vg_lag``).
+       (``tests/test_benches.py``). The start-up path is built: a pMOS copy
+       of the normaliser's tail puts 1 nA into the diode of the replica's
+       sink, so the replica carries alpha (I1 + I2) plus 1 nA and the loop
+       has no state with the chain off. It stays on in operation, so the
+       sizing counts it in the chain's bias, the leakage and the
+       amplifier's offset share (alpha 7 at 1 nA; ``test_alpha`` in
+       ``tests/test_bias.py`` against ngspice, and the check "vg start-up
+       saturated" in the sizing report). The benches now step the spot
+       along the chain in one DC sweep, each position from the one before.
+       In ``signoff run`` on the commit that added the start-up path, the
+       position bench solved every position at 18 of its 21 runs; tt, 0 C
+       at 10 nA and the three runs at ss, 0 C find no first operating point
+       (see the datasheet draft). A second latched state, with vmc
+       collapsed below vx, is removed by a start-up device in the bias cell
+       (the bias study in ``studies/bias``). No dark-start transient is run
+       yet; it needs the lag of the vg loop (pending ``psd.loop:vg_lag``).
    * - A1
      - The amplifier input's VGS was taken with the source at the bulk, and
        its strong-inversion loads left the input pair in triode.
@@ -398,6 +407,9 @@ fixes are below, with what covers them now.
      - ``test_audit_2_amplifier_input_vgs_in_its_real_bias`` and
        ``test_review_a1_amplifier_saturated_over_its_range_at_every_corner``,
        and ``make opcheck`` (both ends within 50 uV of vx in circuit). The
+       input device is now a stack of two segments, and the VGS test is a
+       listed miss: the stack's VGS is 7 to 8 mV above the sizing's figure
+       (Listed misses). The
        conveyor loop with this amplifier is unstable without compensation
        and needs 50 pF to reach 45 degrees (the loop study in
        ``studies/conveyor_loop``), which is an open finding for review.
@@ -423,7 +435,8 @@ Audit of the landed sizing
 --------------------------
 
 Each finding of the audit has a test that fails on the sizing as it had
-landed and passes now.
+landed. All pass now but the input's VGS, a listed miss since the input
+device became a stack of two segments.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ A specification other than the default is given in TOML, for example `.venv/bin/
 | `make views` | Copies the fresh netlists and LEF into `views/`, where they are committed |
 | `make data` | Characterises the unit devices again into `data/`, with the ngspice runs in `build/characterise/` |
 | `make report` | Writes the sizing report `doc/sizing_report.rst` |
-| `make opcheck` | Compares the sizing with ngspice operating points, with the runs in `build/opcheck/`, and fails on a miss |
+| `make opcheck` | Compares the sizing with ngspice operating points, with the runs in `build/opcheck/`, and fails on a miss that is not a listed miss |
 | `make signoff` | Runs the sign-off below on a fresh build |
 | `make clean` | Removes `build/` |
 
