@@ -1,0 +1,62 @@
+# CI time of the whole sensor's schematic benches
+
+The plan (CI time) budgets 46 minutes on 2 cores, from one operating point of
+the extracted sensor in about 2 s on one thread and a 20-point sweep in about
+8 s. This note holds what the schematic benches of the whole sensor cost
+today. Nothing here changes a bench; the case is for review.
+
+## What was measured
+
+One `signoff run signoff/psd.toml` on the netlists of the commit that gave
+the vg loop its start-up path, on this 8-core machine with 8 ngspice runs at
+once: 2147 s from start to end, 2018 s of them in the schematic benches and
+129 s in the two planted faults. The run time of each ngspice run is taken
+from its run folder (the deck written, the log last written), so it includes
+the contention of 8 runs at once.
+
+| Runs | Count | Sum (s) | Mean (s) | Refused |
+|---|---|---|---|---|
+| `center`, 40 mismatch samples at 7 corners and 2 inputs | 560 | 13921 | 24.9 | 171 |
+| `center`, stretch rows | 24 | 524 | 21.8 | 11 |
+| `position`, binding rows | 21 | 356 | 16.9 | 4 |
+| `position`, mismatch stretch row | 40 | 755 | 18.9 | 2 |
+| `position`, other stretch rows | 24 | 323 | 13.5 | 9 |
+| Total | 669 | 15879 | | 197 |
+
+One `center` run of the same deck alone on an idle machine (tt, 27 C, 1 nA,
+sample 1) took 19.3 s; its first operating point alone took 6.2 s. ngspice's
+direct Newton and both kinds of gmin stepping fail on it, and source stepping
+solves it; two more points of the six-point sweep go through the same steps.
+
+## What it means on 2 cores
+
+The sum is 4.4 hours of ngspice on one thread under contention. Taken at the
+idle machine's speed (19.3 s against a mean of 24.9 s), it is about 3.4
+hours, or about 100 minutes on 2 cores for the benches alone, with build,
+tests and the faults on top. CI does not end within 60 minutes on 2 cores;
+on this 8-core machine it does (the time is printed by the CI script).
+
+The plan's figures were for the core with about 300 devices solving in a
+few Newton steps. The whole sensor has 326 device instances (the bias cell
+alone 161, most of them segments of long stacks), and its first operating
+point needs source stepping at every corner.
+
+## Tried, not adopted
+
+- Skipping gmin stepping in the solve (`optran 1 0 1 0 0 0`) halves a
+  `center` run (10.3 s against 19.3 s) and refused about as many mismatch
+  samples (19 against 18 of 40 at tt, 0 C, 1 nA; 11 against 11 at tt,
+  27 C, 10 nA), but it lost two binding `position` runs (tt, 0 C at 3 nA;
+  tt, 27 C at 10 nA).
+- Smaller steps of the spot in the `center` sweep (2.375 and 1.1875 nodes
+  instead of 9.5) did not cut the number of source-stepping solves (3 in
+  each) and took longer (23.7 s and 25.8 s).
+- The KLU solver took 15.5 s against 19.3 s; the kit's own ngspice set-up
+  says that KLU does not yet work for every simulation, so it was not used.
+
+## Open
+
+Meeting the 60 minutes on 2 cores needs either a cheaper first solve of the
+whole sensor or fewer runs, and the number of runs is set by the locked
+specification (40 samples at every corner). Both are changes to the plan's
+benches, for review before any is built.
