@@ -54,7 +54,7 @@ The figures are from the run of the commit that added this folder.
 
 ## Against the ideal study
 
-The ideal study of the second review (`studies/second_review`, vg tracking loop) has a real 19-device chain with W = 2 um and L = 4 um, ideal conveyors and an ideal copy with alpha = 6. For 1 pF nodes and 1 nA on node 10 it crosses at 3.17 kHz with T = 1.079, and with 15 pF added on vg at 807 Hz with 0.974. The whole sensor crosses at 1.59 kHz with 0.907 at the same point. The crossing lies between the ideal study's cases, as it should with more capacitance on vg here than in the ideal base case: the chain devices are 3.955 um by 4.47 um (about 18 um2 of gate each against 8), and the dummy gate area of the cancellation, as large as the chain's, hangs on vg too. The ratio at the crossing falls with the crossing frequency in both, and with alpha at 7 at 1 nA here (the start-up current adds 1 nA to 6 nA) against 6 there. The two agree within what the differences explain, and neither is a factor of 2 from the other.
+The ideal study of the second review (`studies/second_review`, vg tracking loop) has a real 19-device chain with W = 2 um and L = 4 um, ideal conveyors and an ideal copy with alpha = 6. For 1 pF nodes and 1 nA on node 10 it crosses at 3.17 kHz with T = 1.079, and with 15 pF added on vg at 807 Hz with 0.974. The whole sensor crosses at 1.59 kHz with 0.907 at the same point. The crossing frequency lies between the ideal study's rows with 2 pF (1.79 kHz) and 15 pF (807 Hz) added on vg, as it should with more capacitance on vg here: the chain devices are 3.955 um by 4.47 um (about 18 um2 of gate each against 8), and the dummy gate area of the cancellation, as large as the chain's, hangs on vg too. The ratio at the crossing, 0.907, is below both of those rows (1.098 and 0.974), although alpha is 7 at 1 nA here (the start-up current adds 1 nA to 6 nA), which alone would raise it. The difference was not traced; the conveyors' own response and the poles of the real copies, which the ideal study leaves out, are where it would be looked for. The two are within 20 % in T and a factor of 2 in frequency of each other, so neither a factor of 2 in T nor a swapped sense lies between them.
 
 ## Not run
 
