@@ -49,12 +49,16 @@ a change, and they gate nothing until the part that they test is mended.
        gmin and source stepping fail, and the transient op that follows
        returns a state that breaks Kirchhoff's current law. The position
        and center benches fail there in the same way.
-     - Not found yet. With the cancellation cell taken out of a copy of
-       the netlist, the position bench solves every position at ss, 0 C and
-       1 nA; the cancellation cell alone, in ideal bias at the voltages of
-       that solve, solves too; a full set of node guesses from that solve
-       did not help the whole sensor. See the pending rows of the schematic
-       benches
+     - Not mended. The operating point exists: in a copy of the netlist
+       whose dummy conveyor takes its bias from an ideal source at 0.48624 V
+       instead of the ``iref`` node, the position bench solves every
+       position at ss, 0 C and 1 nA, and ``iref`` comes out at 0.486238 V,
+       the same voltage, so that solution is the sensor's own. ngspice's gmin
+       and source stepping do not reach it with the real connection. With
+       the cancellation cell taken out the sensor solves too, and with the
+       dummy conveyor's vmc, vx or vg held by an ideal source it does not. A
+       full set of node guesses from a solved copy did not help. See the
+       pending rows of the schematic benches
    * - ``tests/test_hand_checks.py::test_audit_2_amplifier_input_vgs_in_its_real_bias``
      - The conveyor's input device is now 11.85 um long, drawn as a stack of
        two 5.925 um segments. ngspice gives the stack a VGS 7 to 8 mV above
