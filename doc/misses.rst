@@ -66,6 +66,9 @@ a change, and they gate nothing until the part that they test is mended.
        tt, 100 nA, a single 11.85 um device has a VGS of 115.1 mV and the
        stack 128.2 mV: the tables hold single devices (the nearest
        characterised length), and the segments' own threshold and the body
-       effect of the upper segment add the rest. The same stacks likely give
-       the tail-node misses of the whole sensor in ``make opcheck``.
+       effect of the upper segment add the rest. The vx amplifier's input
+       is a stack of four 9.925 um segments, and its tail-node miss in
+       ``make opcheck`` (20 to 22 mV) may have the same cause; that was not
+       run apart. The dummy conveyor's input is a single 2.11 um device, so
+       its 14 mV tail-node miss is not explained by this.
      - Tables of stacked devices, characterised at the segment length
