@@ -187,6 +187,20 @@ def test_worst_position_in_both_orders(order):
     assert worst_position(cases).spot == 7
 
 
+@pytest.mark.parametrize("order", [(10, 11), (11, 10)])
+def test_mirrored_positions_tie_to_the_lower_node_in_both_orders(order):
+    # the same leakage but for rounding goes to node 10 whichever comes first
+    cases = {spot: _case(spot, 5e-11 * (1 + (1e-13 if spot == 11 else 0))) for spot in order}
+    assert worst_position(cases).spot == 10
+
+
+@pytest.mark.parametrize("order", [(10, 11), (11, 10)])
+def test_a_real_difference_is_no_tie(order):
+    # 1e-8 apart relative is past the tie, so the larger wins in either order
+    cases = {spot: _case(spot, 5e-11 * (1 + (1e-8 if spot == 11 else 0))) for spot in order}
+    assert worst_position(cases).spot == 11
+
+
 def test_worst_position_of_nothing_fails():
     with pytest.raises(SizingError):
         worst_position({})

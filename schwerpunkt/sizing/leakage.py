@@ -110,10 +110,18 @@ def leakage_at(context: Context, corner: str, devices: dict, spot: int) -> Leaka
                    spread=cancel_spread(context, corner, devices, vsg))
 
 
+# Mirrored positions (node k and node n + 1 - k) leak the same in exact
+# arithmetic; values this close are one tie, which goes to the lower node, so
+# that rounding on another machine does not change the report.
+TIE = 1e-9
+
+
 def worst_position(cases: dict) -> Leakage:
-    """The position whose net leakage, with its spread, is largest."""
-    spot, _ = pick_worst({spot: case.worst for spot, case in cases.items()})
-    return cases[spot]
+    """The position whose net leakage, with its spread, is largest; of tied
+    positions the lowest node."""
+    _, largest = pick_worst({spot: case.worst for spot, case in cases.items()})
+    tied = [spot for spot, case in cases.items() if case.worst >= largest - TIE * abs(largest)]
+    return cases[min(tied)]
 
 
 def check_leakage(context: Context, devices: dict) -> dict:
