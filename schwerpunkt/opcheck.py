@@ -383,8 +383,9 @@ def sensor_deck(spec: PositionSensorSpec, netlist: Path, corner, current: float,
              f"Vout iout 0 {OUTPUT_VOLTAGE}", f"X{SENSOR} {ports} iref iout vdd vss {SENSOR}"]
     lines += [f"Iin{node} in{node} 0 {current if node == spot else 0.0:g}" for node in range(1, spec.nodes + 1)]
 
-    # Unlike the benches, gminsteps stays at its default, so that ngspice
-    # tries gmin stepping before source stepping on the whole sensor.
+    # As in the benches, ngspice tries gmin stepping, then source stepping;
+    # unlike them, a point that only its transient op solves is kept and
+    # fails in its own row (solve_row), so that the other rows still print.
     lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1", "op"]
     lines += [f"print {vector}" for vector in vectors]
     lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
@@ -627,21 +628,24 @@ def skipped_table(left_out: list) -> str:
     return "\n".join(f"{folder} {', '.join(names)}: {reason}" for (folder, reason), names in groups.items())
 
 
+def corner_of(item: Comparison) -> str:
+    return item.case.split(",")[0]
+
+
 def listed(item: Comparison) -> str:
     """The reason that a comparison of the whole sensor is a listed miss, or ''."""
-    corner = item.case.split(",")[0]
-    return LISTED_CORNERS.get(corner, "") or LISTED_QUANTITIES.get(item.quantity, "")
+    return LISTED_CORNERS.get(corner_of(item), "") or LISTED_QUANTITIES.get(item.quantity, "")
 
 
 def sensor_gate(sensor: list) -> tuple:
-    """Misses that are not listed, listed misses, and listed misses that are met."""
+    """Misses that are not listed, listed misses, and listed misses that are
+    met: a listed quantity met outside a listed corner, or the solve of a
+    listed corner."""
     unlisted = [item for item in sensor if not item.met and not listed(item)]
     misses = [item for item in sensor if not item.met and listed(item)]
-    met = [item for item in sensor if item.met and item.case.split(",")[0] not in LISTED_CORNERS
-           and item.quantity in LISTED_QUANTITIES]
-    for corner in LISTED_CORNERS:
-        solves = [item for item in sensor if item.case.split(",")[0] == corner and item.quantity == SOLVE]
-        met += [item for item in solves if item.met]
+    met = [item for item in sensor if item.met and (
+        item.quantity == SOLVE and corner_of(item) in LISTED_CORNERS or
+        item.quantity in LISTED_QUANTITIES and corner_of(item) not in LISTED_CORNERS)]
     return unlisted, misses, met
 
 

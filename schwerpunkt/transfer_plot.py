@@ -12,6 +12,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from .benchtable import BenchError, read_table
+from .model import ideal
 from .spec import PositionSensorSpec
 
 WIDTH, HEIGHT = 640, 560
@@ -27,28 +29,16 @@ class PlotError(RuntimeError):
 
 def read_position(path: Path, nodes: int) -> list:
     """Io of each node, in amperes, from a position table."""
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["position", "io", "idd"]:
-        raise PlotError(f"{path} has no header 'position io idd'")
-    currents = {}
-    for fields in lines[1:]:
-        try:
-            node, io, _ = int(fields[0]), float(fields[1]), float(fields[2])
-        except (ValueError, IndexError):
-            raise PlotError(f"{path}: unread line {' '.join(fields)!r}") from None
-        if node in currents:
-            raise PlotError(f"{path}: node {node} twice")
-        currents[node] = io
-    if sorted(currents) != list(range(1, nodes + 1)):
-        raise PlotError(f"{path} does not hold the nodes 1 to {nodes}")
-    return [currents[node] for node in range(1, nodes + 1)]
+    try:
+        rows = read_table(path, ["position", "io", "idd"], [str(node) for node in range(1, nodes + 1)])
+    except BenchError as error:
+        raise PlotError(str(error)) from None
+    return [rows[str(node)][0] for node in range(1, nodes + 1)]
 
 
-def ideal(spec: PositionSensorSpec) -> list:
-    n = spec.nodes
-    return [spec.ib * (2 * k - n - 1) / (n - 1) for k in range(1, n + 1)]
+def ideal_line(spec: PositionSensorSpec) -> list:
+    """The model's ideal output for the whole input on each node in turn."""
+    return [ideal(spec.nodes, node, spec.ib) for node in range(1, spec.nodes + 1)]
 
 
 def scale(value: float, low: float, high: float, start: float, end: float) -> float:
@@ -57,7 +47,7 @@ def scale(value: float, low: float, high: float, start: float, end: float) -> fl
 
 
 def errors_pct(spec: PositionSensorSpec, currents: list) -> list:
-    return [100 * (io - line) / (2 * spec.ib) for io, line in zip(currents, ideal(spec))]
+    return [100 * (io - line) / (2 * spec.ib) for io, line in zip(currents, ideal_line(spec))]
 
 
 def svg(spec: PositionSensorSpec, curves: dict, title: str) -> str:
@@ -101,7 +91,7 @@ def svg(spec: PositionSensorSpec, curves: dict, title: str) -> str:
         parts.append(f'<line x1="{LEFT}" y1="{y_bottom(pct):.1f}" x2="{WIDTH - RIGHT}" y2="{y_bottom(pct):.1f}" '
                      f'stroke="#ccc"/>')
         parts.append(f'<text x="{LEFT - 4}" y="{y_bottom(pct) + 4:.1f}" text-anchor="end">{pct:g}</text>')
-    line = " ".join(f"{x(k):.1f},{y_top(value * 1e9):.1f}" for k, value in enumerate(ideal(spec), 1))
+    line = " ".join(f"{x(k):.1f},{y_top(value * 1e9):.1f}" for k, value in enumerate(ideal_line(spec), 1))
     parts.append(f'<path d="M {line}" fill="none" stroke="black" stroke-dasharray="4 3"/>')
     parts.append(f'<text x="{WIDTH - RIGHT + 8}" y="{TOP_PANEL[0] + 12}">ideal</text>')
     for index, (label, currents) in enumerate(curves.items()):

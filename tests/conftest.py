@@ -1,8 +1,12 @@
 import pytest
 
-from schwerpunkt.kit import KitError, kit_root, load_kit
+from schwerpunkt import DATA, LIMITS
 from schwerpunkt.build import sized
+from schwerpunkt.characterise import read_corners
+from schwerpunkt.kit import KitError, kit_root, load_kit, load_pelgrom
+from schwerpunkt.sizing import Engine
 from schwerpunkt.spec import PositionSensorSpec
+from schwerpunkt.tables import Tables
 
 
 def pytest_sessionstart(session):
@@ -23,3 +27,15 @@ def kit():
 @pytest.fixture(scope="session")
 def spec():
     return sized(PositionSensorSpec())
+
+
+# The default sensor's sizing, one engine per test module, since sizing adds
+# its checks to the engine that runs it. A module may define its own.
+@pytest.fixture(scope="module")
+def engine(kit):
+    return Engine(PositionSensorSpec(), Tables(DATA), load_pelgrom(kit), read_corners(LIMITS))
+
+
+@pytest.fixture(scope="module")
+def devices(engine):
+    return engine.size().devices

@@ -1,26 +1,17 @@
 import re
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
-from schwerpunkt.characterise import CharacteriseError, read_corners, run_deck
+from schwerpunkt.characterise import CharacteriseError, run_deck
 from schwerpunkt.circuits.bias import CELL, PORTS, bias_subcircuit
-from schwerpunkt.kit import kit_root, load_pelgrom
+from schwerpunkt.kit import kit_root
 from schwerpunkt.netlist import write_spice
 from schwerpunkt.opcheck import stack_lines
-from schwerpunkt.sizing import Engine, SizingError
+from schwerpunkt.sizing import SizingError
 from schwerpunkt.sizing.bias import (BIAS, capacitor, divider, drop, size_bias, size_sink, zero_drive)
 from schwerpunkt.sizing.conveyor import mc_gate_voltage
-from schwerpunkt.spec import PositionSensorSpec
-from schwerpunkt.tables import Tables
 
-LIMITS = Path("signoff/psd.limits.toml")
-
-
-@pytest.fixture(scope="module")
-def engine(kit):
-    return Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
 
 
 @pytest.fixture(scope="module")
@@ -181,10 +172,6 @@ def simulated(engine, devices, tmp_path_factory):
         run_deck(bench(engine, devices, corner), folder, kit_root("ihp-sg13g2"), 2, 1)
         results[corner] = read_points((folder / "ngspice.out").read_text())
     return results
-
-
-def alpha(point: dict) -> float:
-    return point["i(vrep)"] / (point["i(ve1)"] + point["i(ve2)"])
 
 
 CORNERS = ("tt", "ss_cold", "ff_hot")

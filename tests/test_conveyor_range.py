@@ -1,27 +1,13 @@
 import pytest
 
-from schwerpunkt.characterise import read_corners, run_deck
+from schwerpunkt.characterise import run_deck
 from schwerpunkt.circuits.conveyor import CELL, conveyor_subcircuit
-from schwerpunkt.kit import kit_root, load_pelgrom
+from schwerpunkt.kit import kit_root
 from schwerpunkt.netlist import write_spice
 from schwerpunkt.opcheck import stack_lines
-from schwerpunkt.sizing import Engine
 from schwerpunkt.sizing.conveyor import mc_gate_voltage, regulated_top
-from schwerpunkt.spec import PositionSensorSpec
-from schwerpunkt.tables import Tables
-from schwerpunkt import DATA, LIMITS
 
 SWING = 5e-3
-
-
-@pytest.fixture(scope="module")
-def engine(kit):
-    return Engine(PositionSensorSpec(), Tables(DATA), load_pelgrom(kit), read_corners(LIMITS))
-
-
-@pytest.fixture(scope="module")
-def devices(engine):
-    return engine.size().devices
 
 
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])

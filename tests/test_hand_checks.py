@@ -1,35 +1,20 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from schwerpunkt.build import render
-from schwerpunkt.characterise import read_corners, run_deck
+from schwerpunkt.characterise import run_deck
 from schwerpunkt.kit import NMOS, PMOS, kit_root, load_pelgrom
 from schwerpunkt.opcheck import compare, core_deck, predict, read_probes
-from schwerpunkt.sizing import Engine
 from schwerpunkt.sizing.cancel import dummy_current
 from schwerpunkt.sizing.chain import replica_vsg
 from schwerpunkt.sizing.conveyor import amplifier_nodes, idle_channel, input_vgs
 from schwerpunkt.sizing.currents import gate_drawn, gate_into, junction_drawn
 from schwerpunkt.sizing.leakage import chain_terms
-from schwerpunkt.spec import PositionSensorSpec
-from schwerpunkt.tables import Tables
 
-LIMITS = Path("signoff/psd.limits.toml")
 SEED = 20261222
 PAIRS = 40
-
-
-@pytest.fixture(scope="module")
-def engine(kit):
-    return Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
-
-
-@pytest.fixture(scope="module")
-def devices(engine):
-    return engine.size().devices
 
 
 def _run(deck, folder, columns=2, rows=2):

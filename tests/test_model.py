@@ -9,6 +9,7 @@ from schwerpunkt.opcheck import read_sweep, sweep_deck
 from schwerpunkt.sizing import Engine
 from schwerpunkt.spec import PositionSensorSpec
 from schwerpunkt.tables import Tables
+from schwerpunkt.transfer_plot import read_position
 from schwerpunkt import DATA, LIMITS
 
 UT = thermal_voltage(27.0)
@@ -114,10 +115,7 @@ def whole(tmp_path_factory, kit):
     for iin in ("1n", "10n"):
         returncode, log, _ = run_bench("position", cell, folder / iin, iin=iin, models=True)
         assert returncode == 0 and "Error" not in log, log[-2000:]
-        lines = (folder / iin / "position.txt").read_text().split("\n")
-        assert lines[0].split() == ["position", "io", "idd"]
-        rows = [line.split() for line in lines[1:] if line.strip()]
-        tables[iin] = {int(row[0]): float(row[1]) for row in rows}
+        tables[iin] = read_position(folder / iin / "position.txt", spec.nodes)
     return spec, tables
 
 
@@ -126,7 +124,6 @@ def test_model_matches_the_whole_sensor_at_every_position(whole, iin, current):
     # tt, 27 C; within 2 % of 2 Ib, as for the core: a swapped I1 and I2 moves an
     # end position by 100 %, a halved Ib by 25 %
     spec, tables = whole
-    assert sorted(tables[iin]) == list(range(1, spec.nodes + 1))
-    for node, output in tables[iin].items():
+    for node, output in enumerate(tables[iin], start=1):
         model = solve(spot(spec.nodes, node, current), spec.alpha, spec.ib, UT)
         assert output == pytest.approx(model.output, abs=0.02 * 2 * spec.ib), node

@@ -5,29 +5,14 @@ import pytest
 
 from schwerpunkt import opcheck
 from schwerpunkt.build import render
-from schwerpunkt.characterise import read_corners, run_deck
-from schwerpunkt.kit import load_pelgrom
+from schwerpunkt.characterise import run_deck
 from schwerpunkt.opcheck import (CURRENT_TOLERANCE, END_TOLERANCE, OUTPUT_TOLERANCE, SOLVE, VOLTAGE_TOLERANCE,
                                  Comparison, OpcheckError, check_netlist, places, read_values, sensor_compare,
                                  sensor_currents, sensor_deck, sensor_vectors, sensor_voltages, skipped, solve_row,
                                  worst)
-from schwerpunkt.sizing import Engine
 from schwerpunkt.sizing.bias import BIAS
-from schwerpunkt.spec import PositionSensorSpec
-from schwerpunkt.tables import Tables
 
-LIMITS = Path("signoff/psd.limits.toml")
 CURRENT = 10e-9
-
-
-@pytest.fixture(scope="module")
-def engine(kit):
-    return Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
-
-
-@pytest.fixture(scope="module")
-def devices(engine):
-    return engine.size().devices
 
 
 @pytest.fixture(scope="module")

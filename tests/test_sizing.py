@@ -17,11 +17,6 @@ UT = 8.617333262e-5 * 300.15
 
 
 @pytest.fixture(scope="module")
-def engine(kit):
-    return Engine(PositionSensorSpec(), Tables(Path("data")), load_pelgrom(kit), read_corners(LIMITS))
-
-
-@pytest.fixture(scope="module")
 def sizing():
     return size_sensor(PositionSensorSpec())
 

@@ -3,8 +3,8 @@ import re
 import pytest
 
 from schwerpunkt.spec import PositionSensorSpec
-from schwerpunkt.transfer_plot import (BOTTOM_PANEL, LEFT, RIGHT, TOP_PANEL, WIDTH, PlotError, errors_pct, ideal,
-                                       main, read_position, svg)
+from schwerpunkt.transfer_plot import (BOTTOM_PANEL, LEFT, RIGHT, TOP_PANEL, WIDTH, PlotError, errors_pct,
+                                       ideal_line, main, read_position, svg)
 
 SPEC = PositionSensorSpec()
 
@@ -16,7 +16,7 @@ def _table(path, currents, header="position io idd"):
 
 
 def test_a_table_is_read_in_node_order(tmp_path):
-    currents = ideal(SPEC)
+    currents = ideal_line(SPEC)
     path = tmp_path / "position.txt"
     lines = ["position io idd"] + [f"{k} {currents[k - 1]:g} 1.6e-06" for k in range(20, 0, -1)]
     path.write_text("\n".join(lines) + "\n")
@@ -26,7 +26,7 @@ def test_a_table_is_read_in_node_order(tmp_path):
 @pytest.mark.parametrize("change", ["missing", "header", "garbled", "short", "twice"])
 def test_a_bad_table_fails(tmp_path, change):
     path = tmp_path / "position.txt"
-    currents = ideal(SPEC)
+    currents = ideal_line(SPEC)
     if change == "header":
         _table(path, currents, header="case io idd")
     elif change == "garbled":
@@ -44,7 +44,7 @@ def test_a_bad_table_fails(tmp_path, change):
 
 def test_the_error_is_in_percent_of_2_ib_with_its_sign():
     # 2 nA above the line at node 1 and 4 nA below it at node 20, against 2 Ib = 200 nA
-    currents = ideal(SPEC)
+    currents = ideal_line(SPEC)
     currents[0] += 2e-9
     currents[-1] -= 4e-9
     errors = errors_pct(SPEC, currents)
@@ -56,7 +56,7 @@ def test_the_curve_is_placed_by_hand_calculation():
     # node 1 at the left edge; Io = -100 nA at 1.2 Ib full scale sits at 5/6 of the
     # top panel's height below its top edge; an error of +1 % on a 2 % scale sits
     # at a quarter of the bottom panel below its top edge
-    currents = ideal(SPEC)
+    currents = ideal_line(SPEC)
     currents[0] += 2e-9
     text = svg(SPEC, {"run": currents}, "t")
     io = re.search(r'class="io" d="M ([^"]+)"', text).group(1).split()
@@ -83,7 +83,7 @@ def test_the_command_fails_on_a_missing_run(tmp_path):
 
 def test_the_command_writes_a_plot(tmp_path):
     (tmp_path / "tt_iin_1n").mkdir()
-    _table(tmp_path / "tt_iin_1n" / "position.txt", ideal(SPEC))
+    _table(tmp_path / "tt_iin_1n" / "position.txt", ideal_line(SPEC))
     assert main(["--runs", str(tmp_path), "--run", "tt_iin_1n=tt, 27 C, 1 nA", "--out", str(tmp_path / "p.svg")]) == 0
     text = (tmp_path / "p.svg").read_text()
     assert "tt, 27 C, 1 nA" in text and text.count('class="io"') == 1
@@ -92,6 +92,6 @@ def test_the_command_writes_a_plot(tmp_path):
 def test_the_plot_is_well_formed_svg():
     import xml.etree.ElementTree as ElementTree
 
-    root = ElementTree.fromstring(svg(SPEC, {"a": ideal(SPEC), "b": ideal(SPEC)}, "t"))
+    root = ElementTree.fromstring(svg(SPEC, {"a": ideal_line(SPEC), "b": ideal_line(SPEC)}, "t"))
     assert root.tag == "{http://www.w3.org/2000/svg}svg"
     assert len(root.findall("{http://www.w3.org/2000/svg}path")) == 5
