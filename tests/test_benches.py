@@ -222,16 +222,22 @@ def ideal_psd(levels=None, end1=0.0, end20=0.0, idle20=0.0, supply=0.5e-6, scale
     return "\n".join(lines) + "\n"
 
 
-def run_bench(name, cell, folder, iin="1n", models=False):
-    """The deck as signoff runs it: its parameters before and after the deck, the cell included."""
+def run_bench(name, cell, folder, iin="1n", models=False, temp=27, edit=None):
+    """The deck as signoff runs it: its temperature and parameters before and after the deck, the cell
+    included. edit changes a copy of the deck's text."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "psd.spice").write_text(cell)
-    deck = (BENCHES / f"{name}.sp").read_text().splitlines()
+    deck = (BENCHES / f"{name}.sp").read_text()
+    if edit:
+        changed = edit(deck)
+        assert changed != deck, "the edit did not change the deck"
+        deck = changed
+    deck = deck.splitlines()
     parameters = [".param vdd=1.2", f".param iin={iin}"]
-    header = [deck[0]]
+    header = [deck[0], f".temp {temp:g}"]
     if models:
         shutil.copy(kit_root(SPEC.kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        header += [".lib cornerMOSlv.lib mos_tt", ".temp 27"]
+        header += [".lib cornerMOSlv.lib mos_tt"]
     body = deck[1:-1] if deck[-1].strip() == ".end" else deck[1:]
     text = header + parameters + [".include psd.spice"] + body + parameters + [".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
@@ -301,14 +307,39 @@ def test_a_latched_chain_is_refused(tmp_path):
         assert _voided(*run_bench(name, ideal_psd(scale=0.034), tmp_path / name), "denominator below 0.9")
 
 
+@pytest.mark.parametrize("temp, passes", [(94, True), (95, False)])
+def test_the_center_deck_needs_a_corner_below_its_start(tmp_path, temp, passes):
+    result = run_bench("center", ideal_psd(), tmp_path, temp=temp)
+    assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "not below the start at 95 C")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.5e-6, True), (2e-6, False), (-2e-6, False)])
+def test_the_center_deck_reads_at_the_corner_temperature_only(tmp_path, offset, passes):
+    # the corner that the path aims at set off the circuit temperature
+    def edit(deck):
+        return deck.replace("alter vcorner dc = $temp", f"alter vcorner dc = {27 + offset!r}")
+    result = run_bench("center", ideal_psd(), tmp_path, temp=27, edit=edit)
+    assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "away from the corner temperature")
+
+
+@pytest.mark.parametrize("reach, passes", [(1 - 0.5e-6, True), (1 - 2e-6, False)])
+def test_the_center_deck_reads_the_whole_input_only(tmp_path, reach, passes):
+    # the ramp stops short of the whole input: at 10 nA, 1 - reach of the 9 nA above 1 nA is missing
+    def edit(deck):
+        return deck.replace("* min(1, max(0,", f"* min({reach!r}, max(0,")
+    result = run_bench("center", ideal_psd(), tmp_path, iin="10n", edit=edit)
+    assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "or the whole input")
+
+
 def test_a_node_above_vdd_ends_the_run_with_an_error(tmp_path):
     result = run_bench("position", (CASES / "psd_node_above_vdd.spice").read_text(), tmp_path)
     assert _voided(*result, "in12 outside 0 to vdd")
     assert (tmp_path / "position.txt").read_text().split() == ["position", "io", "idd"]
 
 
-def test_a_missing_sensor_ends_the_run_with_an_error(tmp_path):
-    returncode, log, figures = run_bench("position", "* no psd here\n", tmp_path)
+@pytest.mark.parametrize("name", ["position", "center"])
+def test_a_missing_sensor_ends_the_run_with_an_error(tmp_path, name):
+    returncode, log, figures = run_bench(name, "* no psd here\n", tmp_path)
     assert returncode != 0 and not figures
 
 
