@@ -116,7 +116,12 @@ that test belongs to a part that is not built yet, the row says so.
        (``tests/test_benches.py``, with a case on each side of every check
        and a sensor that drives a node above vdd). A point that gmin and
        source stepping do not solve now ends the sweep with an error, since
-       the transient op that ngspice would try next is switched off.
+       the transient op that ngspice would try next is switched off. The
+       ``center`` bench solves each of its cases at 95 C and follows it down
+       to the corner's temperature, and checks that it reads each case at
+       that temperature with the whole input (the study "Solving the whole
+       sensor at the cold corners"; a case on each side of both checks in
+       ``tests/test_benches.py``).
    * - L4
      - The single step covers end currents of 0.21 to 0.79 nA only, while
        the transconductance of Mc changes by a factor of 190 between 53 pA
@@ -389,7 +394,10 @@ fixes are below, with what covers them now.
        In ``signoff run`` on the commit that added the start-up path, the
        position bench solved every position at 18 of its 21 runs; tt, 0 C
        at 10 nA and the three runs at ss, 0 C find no first operating point
-       (see the datasheet draft). A second latched state, with vmc
+       (see the datasheet draft). The center bench, which now follows each
+       case down from 95 C, solved 542 of its 560 runs in the ``signoff
+       run`` on the commit that added that path, ss, 0 C among them, where
+       it had solved none. A second latched state, with vmc
        collapsed below vx, is removed by a start-up device in the bias cell
        (the bias study in ``studies/bias``). No dark-start transient is run
        yet; it needs the lag of the vg loop (pending ``psd.loop:vg_lag``).

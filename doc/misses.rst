@@ -34,31 +34,17 @@ a change, and they gate nothing until the part that they test is mended.
    * - ``tests/test_opcheck_sensor.py::test_whole_sensor_at_tt_within_tolerance``
        and the whole-sensor part of ``make opcheck``
      - Three node voltages of the whole sensor lie outside the 10 mV that
-       the sizing is held to, at tt 1 nA and 10 nA and at ff, 85 C: the
-       tail node of the vx amplifier (20 to 22 mV low in ngspice), the gate
-       of the vx follower (28 mV high; the body-effect tables stop at a
-       source of 0.6 V, the follower's source is at 0.69 V) and the tail
-       node of the dummy conveyor's amplifier (14 mV low). Every device
+       the sizing is held to, in all four cases (tt at 1 nA and 10 nA, ss,
+       0 C at 10 nA and ff, 85 C at 1 nA): the tail node of the vx amplifier
+       (20 to 23 mV low in ngspice), the gate of the vx follower (27 to
+       28 mV high; the body-effect tables stop at a source of 0.6 V, the
+       follower's source is at 0.69 V) and the tail node of the dummy
+       conveyor's amplifier (14 mV low). Every device
        current and every other node is within its tolerance. ``make
        opcheck`` prints these as listed misses, and fails on any other
        miss and on a listed one that is met.
      - Body-effect tables to the follower's source voltage, and the tail
        node computed with the input pair's body effect
-   * - The whole-sensor part of ``make opcheck`` at ss, 0 C
-     - ngspice finds no operating point of the whole sensor at ss, 0 C:
-       gmin and source stepping fail, and the transient op that follows
-       returns a state that breaks Kirchhoff's current law. The position
-       and center benches fail there in the same way.
-     - Not mended. The operating point exists: in a copy of the netlist
-       whose dummy conveyor takes its bias from an ideal source at 0.48624 V
-       instead of the ``iref`` node, the position bench solves every
-       position at ss, 0 C and 1 nA, and ``iref`` comes out at 0.486238 V,
-       the same voltage, so that solution is the sensor's own. ngspice's gmin
-       and source stepping do not reach it with the real connection. With
-       the cancellation cell taken out the sensor solves too, and with the
-       dummy conveyor's vmc, vx or vg held by an ideal source it does not. A
-       full set of node guesses from a solved copy did not help. See the
-       pending rows of the schematic benches
    * - ``tests/test_hand_checks.py::test_audit_2_amplifier_input_vgs_in_its_real_bias``
      - The conveyor's input device is now 11.85 um long, drawn as a stack of
        two 5.925 um segments. ngspice gives the stack a VGS 7 to 8 mV above

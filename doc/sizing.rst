@@ -237,21 +237,26 @@ are held to the sizing's own figures:
      - 1 mV
 
 Nodes that hang from vx or vmc are predicted from the simulated vx and vmc,
-so that an error of either counts once, in its own row. The deck leaves
-ngspice's gmin stepping at its default. A point that ngspice could solve
-only with its transient op fallback fails, because at ss, 0 C that fallback
-has returned points that break Kirchhoff's current law.
+so that an error of either counts once, in its own row. The deck solves
+each case at 95 C and follows it down to the corner's temperature in 32
+steps of the circuit temperature, as the center bench does, because from the
+start ngspice finds no operating point at ss, 0 C (the study "Solving the
+whole sensor at the cold corners"); the last point is compared. The deck
+leaves ngspice's gmin stepping at its default. A point that ngspice could
+solve only with its transient op fallback fails, because at ss, 0 C that
+fallback has returned points that break Kirchhoff's current law.
 
 In the ``make opcheck`` run made for the commit that added this part, 250 of
-the 336 whole-sensor comparisons were within tolerance. The misses are nine
-node voltages at tt (1 nA and 10 nA) and at ff, 85 C: the vx amplifier's
-tail node 20 to 22 mV below the sizing's figure, the vx follower's gate
-28 mV above it, and the dummy conveyor's tail node 14 mV below it; and the
-whole case at ss, 0 C, where ngspice finds no operating point. All device
-currents in the three solved cases were within 25 %. These are listed misses
+the 336 whole-sensor comparisons were within tolerance, and ss, 0 C found no
+operating point. With the temperature path (``make opcheck`` on the commit
+that added it), all four cases solve and 324 of the 336 comparisons are
+within tolerance. The misses are twelve node voltages, three in each case:
+the vx amplifier's tail node 20 to 23 mV below the sizing's figure, the vx
+follower's gate 27 to 28 mV above it, and the dummy conveyor's tail node
+14 mV below it. All device currents are within 25 %. These are listed misses
 (Listed misses, in the project's documents), printed as such and gating
 nothing; ``make opcheck`` fails on any other miss, on any miss of the core,
-and on a listed miss that is met.
+and on a listed one that is met.
 
 Open findings
 -------------

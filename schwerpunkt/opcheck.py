@@ -36,6 +36,8 @@ COPY_DRAIN = 0.5
 OUTPUT_VOLTAGE = 0.6
 MOST_WORKERS = 4
 SOLVE = "solved by the transient op"
+START_TEMP = 95.0
+TEMP_STEPS = 32
 CASES = (("tt", "largest"), ("tt", "smallest"), ("ss_cold", "largest"), ("ff_hot", "smallest"))
 
 
@@ -48,11 +50,9 @@ class OpcheckError(RuntimeError):
 # listed miss that is met, so that the list shrinks with every mend. A corner
 # listed whole is one whose operating point is not solved, where no comparison
 # means anything; it is met once its solve is.
-LISTED_CORNERS = {
-    "ss_cold": "no operating point: gmin and source stepping fail and the transient op returns a non-solution",
-}
+LISTED_CORNERS = {}
 LISTED_QUANTITIES = {
-    "vx amplifier tail node": "the sizing's tail node is 20 to 22 mV above ngspice's",
+    "vx amplifier tail node": "the sizing's tail node is 20 to 23 mV above ngspice's",
     "vx follower gate": "the follower's body effect lies outside the tables (source at 0.69 V, tables to 0.6 V)",
     "cancel.conveyor amplifier tail node": "the sizing's tail node is 14 mV above ngspice's",
 }
@@ -383,17 +383,31 @@ def sensor_deck(spec: PositionSensorSpec, netlist: Path, corner, current: float,
              f"Vout iout 0 {OUTPUT_VOLTAGE}", f"X{SENSOR} {ports} iref iout vdd vss {SENSOR}"]
     lines += [f"Iin{node} in{node} 0 {current if node == spot else 0.0:g}" for node in range(1, spec.nodes + 1)]
 
-    # As in the benches, ngspice tries gmin stepping, then source stepping;
-    # unlike them, a point that only its transient op solves is kept and
+    # As in the center bench (the study "Solving the whole sensor at the cold
+    # corners"), the point is solved at START_TEMP and followed down to the
+    # corner's temperature in TEMP_STEPS steps, since from the start ngspice
+    # finds no operating point at ss, 0 C; the last point is read. ngspice
+    # tries gmin stepping, then source stepping, for the first point; unlike
+    # the benches, a point that only its transient op solves is kept and
     # fails in its own row (solve_row), so that the other rows still print.
-    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1", "op"]
-    lines += [f"print {vector}" for vector in vectors]
+    if not corner.temp < START_TEMP:
+        raise OpcheckError(f"{corner.name} is not below the start of the temperature path at {START_TEMP:g} C")
+    step = (corner.temp - START_TEMP) / TEMP_STEPS
+    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1",
+              f"dc temp {START_TEMP:g} {corner.temp:g} {step!r}"]
+    lines += [f"print {last(vector)}" for vector in vectors]
     lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def last(vector: str) -> str:
+    """The last point of the temperature path: an index on a node voltage or a
+    branch current; a device's own value is read as the device stands after it."""
+    return vector if vector.startswith("@") else f"{vector}[{TEMP_STEPS}]"
+
+
 def read_values(text: str, vectors: dict, where: str) -> dict:
-    return {key: printed(text, vector, where) for key, vector in vectors.items()}
+    return {key: printed(text, last(vector), where) for key, vector in vectors.items()}
 
 
 def end_currents(spec: PositionSensorSpec, current: float) -> tuple:

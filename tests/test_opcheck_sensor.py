@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ from schwerpunkt import opcheck
 from schwerpunkt.build import render
 from schwerpunkt.characterise import run_deck
 from schwerpunkt.opcheck import (CURRENT_TOLERANCE, END_TOLERANCE, OUTPUT_TOLERANCE, SOLVE, VOLTAGE_TOLERANCE,
-                                 Comparison, OpcheckError, check_netlist, places, read_values, sensor_compare,
+                                 Comparison, OpcheckError, check_netlist, last, places, read_values, sensor_compare,
                                  sensor_currents, sensor_deck, sensor_vectors, sensor_voltages, skipped, solve_row,
                                  worst)
 from schwerpunkt.sizing.bias import BIAS
@@ -122,7 +123,7 @@ def test_a_missing_simulated_value_fails(engine, predicted):
 def _printout(vectors, **changes):
     values = dict.fromkeys(vectors, "1.0")
     values.update(changes)
-    return "\n".join(f"{vectors[key]} = {value}" for key, value in values.items()) + "\n"
+    return "\n".join(f"{last(vectors[key])} = {value}" for key, value in values.items()) + "\n"
 
 
 def test_printout_is_read_by_key(engine, devices):
@@ -142,9 +143,18 @@ def test_a_missing_or_garbled_value_fails(engine, devices, key, value, message):
     vectors = sensor_vectors(engine.spec, devices)
     text = _printout(vectors, **({key: value} if value is not None else {}))
     if value is None:
-        text = text.replace(f"{vectors[key]} = 1.0\n", "")
+        text = text.replace(f"{last(vectors[key])} = 1.0\n", "")
     with pytest.raises(OpcheckError, match=message):
         read_values(text, vectors, "probe")
+
+
+def test_only_the_last_point_of_the_temperature_path_is_read(engine, devices):
+    vectors = sensor_vectors(engine.spec, devices)
+    # the first point of a node voltage printed under its name at index 0
+    text = _printout(vectors).replace("v(xpsd.vx)[32] = 1.0", "v(xpsd.vx)[0] = 1.0")
+    with pytest.raises(OpcheckError, match="printed no v.xpsd.vx..32."):
+        read_values(text, vectors, "probe")
+    assert last("@n.xpsd.xm1.nsg13_lv_pmos[ids]") == "@n.xpsd.xm1.nsg13_lv_pmos[ids]"
 
 
 def test_a_point_from_the_transient_op_never_passes():
@@ -198,8 +208,21 @@ def test_deck_feeds_the_sensor_from_vdd_and_iref_alone(engine, devices):
     sinks = [line for line in lines if line.startswith("Iin")]
     assert len(sinks) == spec.nodes
     assert [line for line in sinks if not line.endswith(" 0")] == ["Iin5 in5 0 1e-08"]
-    assert all(f"print {vector}" in lines for vector in vectors.values())
+    assert all(f"print {last(vector)}" in lines for vector in vectors.values())
+    assert "dc temp 95 0 -2.96875" in lines and "op" not in lines
     assert not any(line.startswith(("V", "I")) and "vx" in line.split()[1:3] for line in lines)
+
+
+@pytest.mark.parametrize("temp, passes", [(94.9, True), (95.0, False)])
+def test_the_deck_needs_a_corner_below_the_start_of_its_path(engine, devices, temp, passes):
+    spec = engine.spec
+    vectors = list(sensor_vectors(spec, devices).values())
+    corner = replace(engine.corners["tt"], temp=temp)
+    if passes:
+        assert f"dc temp 95 {temp:g} {(temp - 95) / 32!r}" in sensor_deck(spec, Path("p"), corner, CURRENT, vectors)
+    else:
+        with pytest.raises(OpcheckError, match="not below the start"):
+            sensor_deck(spec, Path("p"), corner, CURRENT, vectors)
 
 
 def test_netlist_must_match_the_sizing(tmp_path, engine, devices):
@@ -237,6 +260,8 @@ TAIL = "vx amplifier tail node"
     ([Comparison("ss_cold, 1 nA on node 5", SOLVE, 0.0, 1.0, 0.0), Comparison("ff_hot, 1 nA on node 5", "vg", 0.4, 0.9, 0.01)], 1),
 ])
 def test_listed_misses_gate_nothing_and_a_met_one_fails(monkeypatch, capsys, sensor, code):
+    # ss_cold listed whole, as it was while ngspice found no operating point there
+    monkeypatch.setattr(opcheck, "LISTED_CORNERS", {"ss_cold": "no operating point"})
     core = [Comparison("case", "end 1 at vx", 0.7, 0.7, END_TOLERANCE)]
     monkeypatch.setattr(opcheck, "opcheck", lambda *arguments: (core, sensor, []))
     assert opcheck.main([]) == code

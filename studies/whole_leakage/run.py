@@ -32,6 +32,13 @@ probes = ["@n.xpsd.xconveyor1.xmc_0.nsg13_lv_pmos[ids]", "@n.xpsd.xconveyor2.xmc
           "v(in1)", f"v(in{spec.nodes})", "v(xpsd.vx)", "v(xpsd.vg)"] + [f"v(in{index})"
                                                                           for index in range(2, spec.nodes)]
 
+
+
+def last(probe: str) -> str:
+    """The last point of the temperature path; a device's own value is read as it stands after it."""
+    return probe if probe.startswith("@") else f"{probe}[32]"
+
+
 print("corner    node  cancellation  I1 + I2 - Iin (pA)  sizing (pA)")
 for corner in engine.corners.values():
     for spot in (10, spec.nodes):
@@ -42,12 +49,15 @@ for corner in engine.corners.values():
             deck = [f"* whole sensor leakage at {corner.name}", f".lib cornerMOSlv.lib mos_{corner.process}",
                     f".temp {corner.temp:g}", ".include psd.spice", f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0",
                     f"Iref vdd iref {spec.iref:g}", "Vout iout 0 0.6", f"Iin in{spot} 0 {spec.input_min:g}",
-                    f"Xpsd {ports} iref iout vdd vss psd", ".options gmin=1e-15 abstol=1e-14",
-                    ".control", "set num_threads=1", "op"] + [f"print {probe}" for probe in probes]
+                    f"Xpsd {ports} iref iout vdd vss psd", ".options gmin=1e-15 abstol=1e-14 reltol=1e-4",
+                    ".control", "set num_threads=1",
+                    # solved at 95 C and followed down to the corner, as the center bench does
+                    f"dc temp 95 {corner.temp:g} {(corner.temp - 95) / 32!r}"] + [f"print {last(probe)}"
+                                                                                   for probe in probes]
             deck += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
             run_deck("\n".join(deck) + "\n", folder, kit_root(spec.kit), 2, 2)
             out = (folder / "ngspice.out").read_text()
-            values = {probe: float(re.search(rf"^{re.escape(probe)}\s*=\s*(\S+)", out, re.M).group(1))
+            values = {probe: float(re.search(rf"^{re.escape(last(probe))}\s*=\s*(\S+)", out, re.M).group(1))
                       for probe in probes}
             nodes = [values[f"v(in{index})"] for index in range(1, spec.nodes + 1)]
             solved = (min(nodes) >= 0 and max(nodes) <= spec.vdd and

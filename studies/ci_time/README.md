@@ -60,3 +60,27 @@ Meeting the 60 minutes on 2 cores needs either a cheaper first solve of the
 whole sensor or fewer runs, and the number of runs is set by the locked
 specification (40 samples at every corner). Both are changes to the plan's
 benches, for review before any is built.
+
+## After the temperature path of the center bench
+
+The center bench now solves each case at 95 C and follows it down to the
+corner's temperature (the study "Solving the whole sensor at the cold
+corners"). One `signoff run signoff/psd.toml` on commit 0eaee37, on this
+8-core machine with 8 ngspice runs at once, took 657 s in the schematic
+benches (against 2018 s before) and 121 s in the two planted faults, measured
+the same way:
+
+| Runs | Count | Sum (s) | Mean (s) | Refused |
+|---|---|---|---|---|
+| `center`, 40 mismatch samples at 7 corners and 2 inputs | 560 | 3665 | 6.5 | 18 |
+| `center`, stretch rows | 24 | 193 | 8.0 | 0 |
+| `position`, binding rows | 21 | 273 | 13.0 | 4 |
+| `position`, mismatch stretch row | 40 | 691 | 17.3 | 2 |
+| `position`, other stretch rows | 24 | 309 | 12.9 | 9 |
+| Total | 669 | 5131 | | 33 |
+
+The sum is 1.4 hours of ngspice under the contention of 8 runs at once, so
+about 43 minutes on 2 cores for the benches alone, less the contention, with
+build, tests and the faults on top. Whether CI now ends within 60 minutes on
+2 cores is measured by the CI run on two cores of the closing note of that
+commit, not estimated here.

@@ -1,0 +1,94 @@
+# Solving the whole sensor at the cold corners
+
+The `center` bench runs 560 times in CI (40 mismatch samples at seven corners
+and two inputs), and on the sizing with the start-up path 171 of those runs
+found no operating point: all 120 at ss, 0 C and at tt, 0 C and 10 nA, and
+more at tt, 0 C and 1 nA and at 27 C (the `signoff run` on the netlists of
+commit 7e73181, as in the datasheet draft). Each run also took about 20 s, most of it ngspice's
+operating-point procedure (gmin stepping, which failed, then source
+stepping). This study holds how the bench now solves the sensor and the runs
+behind that choice. Nothing in the circuit changed.
+
+`run.py` (about 4 minutes on 8 cores) writes the bench's deck as signoff does
+(corner models with mismatch, the sample's seed, the corner temperature, the
+supply and the input) for the first three samples of each corner and input of
+the offset row, 42 runs, and runs each of five ways of solving on them.
+`result.md` is its output.
+
+## What was found
+
+The findings in this list come from trial decks run on copies of
+that signoff run's folders before `run.py` was written; those decks are not
+kept. The table further down is from `run.py`.
+
+- At ss, 0 C the operating point exists: with the full node voltages of a
+  solution given as a nodeset, ngspice converges on it directly, and a copy of
+  the sensor whose dummy conveyor takes its bias from an ideal source finds
+  the same point (iref within 0.1 mV). What fails is the way there: from the
+  start, at the corner's temperature, neither gmin nor source stepping
+  arrives.
+- Warm, the same cases solve. Solved at 85 C or above and then followed down
+  to 0 C in steps of the circuit temperature (a `dc temp` sweep, each point
+  from the one before), the ss, 0 C case arrives at the same point as the
+  nodeset.
+- In a nested DC sweep ngspice solves the first point of each outer step with
+  its operating-point procedure again. The bench had the spot on the outer
+  sweep and the drive on the inner one, so each of the three inputs was a new
+  first solve at the cold corner itself.
+- A later `dc` or `op` in the same run does not start from the last point of
+  the one before: a temperature sweep that ended at 0 C, followed by the
+  position sweep, failed in that sweep's first point at tt, 0 C and 10 nA.
+- Along a temperature path at ss, 0 C and 1 nA with the input split, Newton's
+  method failed to converge between points 0.5 C apart near 47 C, although
+  no node moved by more than 0.75 mV between the points from 55 C to 47 C.
+  The node whose solution jittered most from point to point (largest second
+  difference) was the gate of Mc in the cancellation cell's dummy conveyor,
+  the loop that holds the dummy node, whose only load is the junction leakage
+  of the dummy gate area, at vx. That leakage is smallest at the cold corners.
+  The cell is the one already open for review; the bench cannot change it.
+- A first solve at 10 nA took up to 3.5 times as long as at 1 nA (tt, 85 C,
+  spot on node 20: 4.6 s against 1.3 s). Starting each case at 1 nA and
+  raising the input along the temperature path took the mean 10 nA run of the
+  trials from 10 to 22 s down to 5 to 7 s.
+
+## What the bench does now
+
+Each of the six cases (the three inputs, each with and without its ends
+driven) is the outer step of one nested sweep, `dc temp 95 T step vcase 0 5
+1`: ngspice solves it at 95 C with 1 nA in, and the inner sweep follows it in
+32 steps down to the corner temperature T while the input rises to iin over
+the first half of the way. Only the last point of each case is read. The
+deck checks that it was read at T with the whole input, besides every check
+it had. gmin stepping is off (`optran 1 0 1 0 0 0`), so a failed first solve
+costs one source-stepping attempt.
+
+## Results (`result.md`)
+
+| Way of solving | Solved | Mean time (s) |
+|---|---|---|
+| nested sweep (before) | 30 of 42 | 20.0 |
+| 95 C, 32 steps (the bench) | 40 of 42 | 6.8 |
+| 125 C, 32 steps | 40 of 42 | 5.0 |
+| 105 C, 32 steps | 34 of 42 | 5.4 |
+| 95 C, 16 steps | 39 of 42 | 6.1 |
+
+The times are of 8 runs at once, one thread each, on this 8-core machine.
+Which start temperature solves which sample does not follow a trend (105 C
+is worse than both 95 C and 125 C). 95 C was taken over 125 C because the
+bench's test on a stand-in sensor (chain, conveyors and normaliser with
+ideal references) solves from 95 C and 105 C but not from 115 C or 125 C.
+The two runs that 95 C leaves unsolved are ss, 0 C at 1 nA, samples 1 and 2,
+both in the split case.
+
+## What this does not settle
+
+- A deck cannot try a second start after a failed one: signoff voids any
+  run whose log holds an ngspice error, and a failed sweep prints one. So a
+  run that the chosen start does not solve stays refused.
+- The `position` bench keeps its sweep along the chain at the corner
+  temperature. In a trial, following each of its 40 cases from a warm start
+  (125 C, 32 steps) solved 13 of its 21 binding runs, where the sweep solves
+  18, and took 2 to 52 s per run.
+- The cause, the dummy conveyor's loop around a node with femtoamperes of
+  current at the cold corners, is in the cancellation cell, for review with
+  the rest of that cell.
