@@ -89,6 +89,28 @@ both in the split case.
   temperature. In a trial, following each of its 40 cases from a warm start
   (125 C, 32 steps) solved 13 of its 21 binding runs, where the sweep solves
   18, and took 2 to 52 s per run.
-- The cause, the dummy conveyor's loop around a node with femtoamperes of
-  current at the cold corners, is in the cancellation cell, for review with
-  the rest of that cell.
+- A second trial for `position`, with the temperature as the outer sweep
+  and the 40 cases as the inner one (held at node 1 above the corner
+  temperature), failed at the first point at the corner temperature in all
+  six runs tried, tt 27 C among them. It was not traced.
+- The cause, the dummy conveyor's loop around a node that carries only
+  leakage, is in the cancellation cell, for review with the rest of that
+  cell.
+
+## Precision of a solve
+
+Of the 391 offset samples that solved in both `signoff run`s (the nested
+sweep and the temperature path), 390 agree within 0.0023 % of the span
+(median 0.0002 %). One, tt 27 C, 1 nA, sample 23, reads -0.35 % after the
+nested sweep and -0.09 % after the temperature path. Its split case has the
+same state in both (vx, iref and the cancellation's nodes within 0.03 mV),
+but gate2 lies 0.33 mV apart and vg 0.06 mV: within ngspice's default
+relative tolerance, which lets a node settle anywhere within about 1e-3 of
+its voltage. Six temperature paths (starts at 95, 105, 115 and 125 C, 16 to
+64 steps) give split outputs within 1.3 pA of each other, about -0.088 % of
+the span. At a relative tolerance of 1e-4 neither
+deck solves this sample. So a single offset sample can carry an error of a
+few tenths of a percent from the solver's tolerance; the row's three-sigma
+figure is about 1.3 % against its 2 % limit. This is for review with the
+bench options of the plan (gmin and abstol are set there, the relative
+tolerance is ngspice's default).
