@@ -97,6 +97,28 @@ both in the split case.
   leakage, is in the cancellation cell, for review with the rest of that
   cell.
 
+## The 18 runs that the bench refuses
+
+In the `signoff run` on commit 0eaee37 the bench refused 18 of its 560
+offset runs. Run again from other starts (trial decks, not kept), 13 of them
+solve from 110 C, 11 from 125 C and 2 from 95 C with 64 steps; 14 solve from
+at least one of 110 C and 125 C, and one more (tt, 85 C, 1 nA, sample 7)
+from 105, 115 and 135 C. A deck cannot try a second start (see
+above); a bench that runs ngspice more than once per sample could, but that
+is more than a deck and was not built.
+
+Three runs solve from none of the starts tried (90 to 135 C): ss, 0 C,
+1 nA, sample 1; tt, 0 C, 1 nA, sample 6; tt, 85 C, 1 nA, sample 6. In all
+three the split case stops within the first points below the start (with 64
+steps, after 2, 9 and 20 points). In the ss, 1 nA, sample 1 trace of the
+split case above, the dummy conveyor's Mc gate falls from 1.12 V to 1.01 V
+between 97.5 C and 92.5 C, and the dummy node, 1.8 mV above vx at 121 C,
+meets vx at 97.5 C and lies 0.2 mV below it at 92.5 C: above that range the
+dummy loop is railed with Mc nearly off and the dummy node above vx, below
+it the loop regulates. Starts near
+95 C sit in that change-over, which may be why the start temperature acts
+without a trend. This belongs to the review of the cancellation cell.
+
 ## Precision of a solve
 
 Of the 391 offset samples that solved in both `signoff run`s (the nested
