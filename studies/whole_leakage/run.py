@@ -8,6 +8,7 @@ from schwerpunkt import DATA, LIMITS
 from schwerpunkt.build import render
 from schwerpunkt.characterise import read_corners, run_deck
 from schwerpunkt.kit import kit_root, load_kit, load_pelgrom
+from schwerpunkt.opcheck import START_TEMP, TEMP_STEPS, last
 from schwerpunkt.sizing import Engine
 from schwerpunkt.sizing.leakage import leakage_at
 from schwerpunkt.spec import PositionSensorSpec
@@ -34,11 +35,6 @@ probes = ["@n.xpsd.xconveyor1.xmc_0.nsg13_lv_pmos[ids]", "@n.xpsd.xconveyor2.xmc
 
 
 
-def last(probe: str) -> str:
-    """The last point of the temperature path; a device's own value is read as it stands after it."""
-    return probe if probe.startswith("@") else f"{probe}[32]"
-
-
 print("corner    node  cancellation  I1 + I2 - Iin (pA)  sizing (pA)")
 for corner in engine.corners.values():
     for spot in (10, spec.nodes):
@@ -51,9 +47,9 @@ for corner in engine.corners.values():
                     f"Iref vdd iref {spec.iref:g}", "Vout iout 0 0.6", f"Iin in{spot} 0 {spec.input_min:g}",
                     f"Xpsd {ports} iref iout vdd vss psd", ".options gmin=1e-15 abstol=1e-14 reltol=1e-4",
                     ".control", "set num_threads=1",
-                    # solved at 95 C and followed down to the corner, as the center bench does
-                    f"dc temp 95 {corner.temp:g} {(corner.temp - 95) / 32!r}"] + [f"print {last(probe)}"
-                                                                                   for probe in probes]
+                    # solved at START_TEMP and followed down to the corner, as opcheck and the center bench do
+                    f"dc temp {START_TEMP:g} {corner.temp:g} {(corner.temp - START_TEMP) / TEMP_STEPS!r}"]
+            deck += [f"print {last(probe)}" for probe in probes]
             deck += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
             run_deck("\n".join(deck) + "\n", folder, kit_root(spec.kit), 2, 2)
             out = (folder / "ngspice.out").read_text()
