@@ -197,7 +197,13 @@ that test belongs to a part that is not built yet, the row says so.
        (8 s instead of 23 s at 300 devices), and stretch rows run at three
        corners. The estimate is about 42 minutes on 2 cores (the plan, CI
        time).
-     - Planned: CI run time, printed by ``.ci/run``. Not built yet.
+     - ``.ci/run`` prints its run time. On a clean clone of commit 0882086
+       held to two cores, CI ended green in 2897 s (48 minutes), 2606 s of it
+       in the schematic benches, after the center bench began to follow each
+       case down from 95 C (the study of CI time). Before that change the
+       schematic benches alone needed about 100 minutes on 2 cores. The step
+       bench and the halved-width fault, which the plan's estimate counts,
+       are not built yet.
    * - B5
      - With gmin and abstol both at 1e-15, k = 1 and k = 20 (2 of 21 points)
        did not converge on the translinear pair at tt 27 C, 3 nA, which voids

@@ -54,7 +54,7 @@ point needs source stepping at every corner.
 - The KLU solver took 15.5 s against 19.3 s; the kit's own ngspice set-up
   says that KLU does not yet work for every simulation, so it was not used.
 
-## Open
+## Open (before the temperature path; see the end for after)
 
 Meeting the 60 minutes on 2 cores needs either a cheaper first solve of the
 whole sensor or fewer runs, and the number of runs is set by the locked
@@ -81,6 +81,13 @@ the same way:
 
 The sum is 1.4 hours of ngspice under the contention of 8 runs at once, so
 about 43 minutes on 2 cores for the benches alone, less the contention, with
-build, tests and the faults on top. Whether CI now ends within 60 minutes on
-2 cores is measured by the CI run on two cores of the closing note of that
-commit, not estimated here.
+build, tests and the faults on top.
+
+Measured: `.ci/run` on a clean clone of commit 0882086 (the center path, the
+opcheck path and the new figures), with an empty HOME and held to two cores
+of this machine by `taskset -c 0,1`, nothing else on those two cores, ended
+green in 2897 s (48 minutes): 446 tests passed and 6 expected failures,
+2606 s in the schematic benches, 120 s in the faults, SIGNOFF OPEN with the
+same refused runs as on 8 cores (18 of the 560 offset samples, 4 of the 21
+binding position runs). That is within the 60 minutes, with 12 to spare, and
+the step bench of the next issue (8 minutes in the plan) is not in it yet.
