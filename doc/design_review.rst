@@ -398,7 +398,7 @@ fixes are below, with what covers them now.
        saturated" in the sizing report). The benches now step the spot
        along the chain in one DC sweep, each position from the one before.
        In ``signoff run`` on the commit that added the start-up path, the
-       position bench solved every position at 18 of its 21 runs; tt, 0 C
+       position bench solved every position at 17 of its 21 runs; tt, 0 C
        at 10 nA and the three runs at ss, 0 C find no first operating point
        (see the datasheet draft). The center bench, which now follows each
        case down from 95 C, solved 542 of its 560 runs in the ``signoff

@@ -13,7 +13,7 @@ a change, and they gate nothing until the part that they test is mended.
      - What fails
      - Where it is mended
    * - ``tests/test_sizing.py::test_review_c1_leakage_within_limit_at_every_corner``
-     - The net leakage of the chain and both end nodes at 1 nA is 54 to
+     - The net leakage of the chain and both end nodes at 1 nA is 51 to
        99 pA at the three corners at 85 C, against the sizing's bound of
        20 pA (sizing report of ``make report``). It is met at the other four
        corners. The drain junction of Mc in its well at vmc, the chain's own

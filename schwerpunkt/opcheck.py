@@ -390,14 +390,17 @@ def sensor_deck(spec: PositionSensorSpec, netlist: Path, corner, current: float,
     # tries gmin stepping, then source stepping, for the first point; unlike
     # the benches, a point that only its transient op solves is kept and
     # fails in its own row (solve_row), so that the other rows still print.
-    if not corner.temp < START_TEMP:
-        raise OpcheckError(f"{corner.name} is not below the start of the temperature path at {START_TEMP:g} C")
-    step = (corner.temp - START_TEMP) / TEMP_STEPS
-    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1",
-              f"dc temp {START_TEMP:g} {corner.temp:g} {step!r}"]
+    lines += [".options gmin=1e-15 abstol=1e-14", ".control", "set num_threads=1", temperature_path(corner)]
     lines += [f"print {last(vector)}" for vector in vectors]
     lines += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def temperature_path(corner) -> str:
+    """The sweep that solves at START_TEMP and follows the circuit down to the corner's temperature."""
+    if not corner.temp < START_TEMP:
+        raise OpcheckError(f"{corner.name} is not below the start of the temperature path at {START_TEMP:g} C")
+    return f"dc temp {START_TEMP:g} {corner.temp:g} {(corner.temp - START_TEMP) / TEMP_STEPS!r}"
 
 
 def last(vector: str) -> str:

@@ -8,7 +8,7 @@ from schwerpunkt import DATA, LIMITS
 from schwerpunkt.build import render
 from schwerpunkt.characterise import read_corners, run_deck
 from schwerpunkt.kit import kit_root, load_kit, load_pelgrom
-from schwerpunkt.opcheck import START_TEMP, TEMP_STEPS, last
+from schwerpunkt.opcheck import last, temperature_path
 from schwerpunkt.sizing import Engine
 from schwerpunkt.sizing.leakage import leakage_at
 from schwerpunkt.spec import PositionSensorSpec
@@ -33,8 +33,6 @@ probes = ["@n.xpsd.xconveyor1.xmc_0.nsg13_lv_pmos[ids]", "@n.xpsd.xconveyor2.xmc
           "v(in1)", f"v(in{spec.nodes})", "v(xpsd.vx)", "v(xpsd.vg)"] + [f"v(in{index})"
                                                                           for index in range(2, spec.nodes)]
 
-
-
 print("corner    node  cancellation  I1 + I2 - Iin (pA)  sizing (pA)")
 for corner in engine.corners.values():
     for spot in (10, spec.nodes):
@@ -46,9 +44,8 @@ for corner in engine.corners.values():
                     f".temp {corner.temp:g}", ".include psd.spice", f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0",
                     f"Iref vdd iref {spec.iref:g}", "Vout iout 0 0.6", f"Iin in{spot} 0 {spec.input_min:g}",
                     f"Xpsd {ports} iref iout vdd vss psd", ".options gmin=1e-15 abstol=1e-14 reltol=1e-4",
-                    ".control", "set num_threads=1",
-                    # solved at START_TEMP and followed down to the corner, as opcheck and the center bench do
-                    f"dc temp {START_TEMP:g} {corner.temp:g} {(corner.temp - START_TEMP) / TEMP_STEPS!r}"]
+                    # solved warm and followed down to the corner, as opcheck and the center bench do
+                    ".control", "set num_threads=1", temperature_path(corner)]
             deck += [f"print {last(probe)}" for probe in probes]
             deck += ["setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc", ".end"]
             run_deck("\n".join(deck) + "\n", folder, kit_root(spec.kit), 2, 2)
