@@ -11,7 +11,7 @@ else
 ENVIRONMENT_STAMP =
 endif
 
-.PHONY: all build views data report opcheck test signoff clean
+.PHONY: all build views data report opcheck loopcheck test signoff clean
 
 all: build
 
@@ -38,6 +38,9 @@ report: $(ENVIRONMENT_STAMP)
 
 opcheck: build
 	$(PYTHON) -m schwerpunkt.opcheck --netlist $(BUILD)/views/psd_chain.spice --workers $(WORKERS) --runs $(BUILD)/opcheck
+
+loopcheck: build
+	$(PYTHON) -m schwerpunkt.loopcheck --sensor $(BUILD)/views/psd.spice --workers $(WORKERS) --runs $(BUILD)/loopcheck
 
 test: $(ENVIRONMENT_STAMP)
 	$(PYTHON) -m pytest -q

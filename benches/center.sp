@@ -16,17 +16,21 @@ Xpsd in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17
 * steps of the source vcase. ngspice finds the first point of each step of an
 * outer sweep with its operating-point procedure, and at the cold corners that
 * procedure finds no operating point of the whole sensor. So every case is
-* first solved at 95 C and then followed down to the corner temperature in 32
-* steps of the circuit temperature, with the input rising from 1 nA to iin
-* over the first half of the way. Only the last step of each case, at the
-* corner temperature with the whole input, is read, and the control script
-* checks both. The start at 95 C and the 32 steps were chosen on 42 runs of
-* the whole sensor (the study "Solving the whole sensor at the cold corners").
+* first solved at the start temperature and then followed to the corner
+* temperature in 32 steps of the circuit temperature, with the input rising
+* from 1 nA to iin over the first half of the way. Only the last step of each
+* case, at the corner temperature with the whole input, is read, and the
+* control script checks both. The 32 steps were chosen on 42 runs of the whole
+* sensor (the study "Solving the whole sensor at the cold corners"). The start
+* is 80 C, because with the servo the first point at 95 C is not found at the
+* fast and slow corners, where it is at 80 C, and the path runs up from there
+* to the 85 C corners.
+.param start=80
 Vcase case 0 0
 Vcorner corner 0 0
 Viin nominal 0 {iin}
 Btemper temper 0 v = temper
-Btotal 0 total i = 1n + ({iin} - 1n) * min(1, max(0, 2 * (95 - temper) / (95 - v(corner))))
+Btotal 0 total i = 1n + ({iin} - 1n) * min(1, max(0, 2 * ({start} - temper) / ({start} - v(corner))))
 Rtotal total 0 1
 Bpos pos 0 v = pwl(v(case), 0, 1, 1, 1, 2, 10.5, 3, 10.5, 4, 20, 5, 20)
 Bin1 in1 vss i = v(total) * max(0, 1 - abs(v(pos) - 1))
@@ -71,17 +75,18 @@ let ib = 100n
 echo case io idd > center.txt
 
 let good = 0
-let good = $temp lt 95
+let start = 80
+let good = abs($temp - start) ge 1
 if not good
-  echo Error: the corner temperature is not below the start at 95 C
+  echo Error: the corner temperature is within 1 C of the start at 80 C
   quit 1
 end
 alter vcorner dc = $temp
-let step = ($temp - 95) / 32
+let step = ($temp - start) / 32
 let steps = 33
 
-* each case from 95 C down to the corner temperature
-dc temp 95 $temp $&step vcase 0 5 1
+* each case from the start to the corner temperature
+dc temp $&start $temp $&step vcase 0 5 1
 strcmp solved $curplot const
 if $solved = 0
   echo Error: the sweep was not solved
@@ -123,17 +128,25 @@ foreach case first split last
     end
   end
 
-  * regulated ends at vx
+  * Regulated ends near vx, and within 1 mV of each other when both are.
+  * Each fast conveyor keeps its own offset from vx, about a millivolt, and
+  * the servo holds end 20 to end 1, not to vx.
   let good = 0
-  let good = not regulated1 or abs(v(in1)[$&at] - v(xpsd.vx)[$&at]) le 1m
+  let good = not regulated1 or abs(v(in1)[$&at] - v(xpsd.vx)[$&at]) le 10m
   if not good
-    echo Error: $where leaves end in1 more than 1 mV from vx
+    echo Error: $where leaves end in1 more than 10 mV from vx
     quit 1
   end
   let good = 0
-  let good = not regulated20 or abs(v(in20)[$&at] - v(xpsd.vx)[$&at]) le 1m
+  let good = not regulated20 or abs(v(in20)[$&at] - v(xpsd.vx)[$&at]) le 10m
   if not good
-    echo Error: $where leaves end in20 more than 1 mV from vx
+    echo Error: $where leaves end in20 more than 10 mV from vx
+    quit 1
+  end
+  let good = 0
+  let good = not (regulated1 and regulated20) or abs(v(in20)[$&at] - v(in1)[$&at]) le 1m
+  if not good
+    echo Error: $where leaves the ends more than 1 mV apart
     quit 1
   end
 

@@ -86,17 +86,25 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     end
   end
 
-  * regulated ends at vx
+  * Regulated ends near vx, and within 1 mV of each other when both are.
+  * Each fast conveyor keeps its own offset from vx, about a millivolt, and
+  * the servo holds end 20 to end 1, not to vx.
   let good = 0
-  let good = not regulated1 or abs(v(in1)[$&at] - v(xpsd.vx)[$&at]) le 1m
+  let good = not regulated1 or abs(v(in1)[$&at] - v(xpsd.vx)[$&at]) le 10m
   if not good
-    echo Error: $where leaves end in1 more than 1 mV from vx
+    echo Error: $where leaves end in1 more than 10 mV from vx
     quit 1
   end
   let good = 0
-  let good = not regulated20 or abs(v(in20)[$&at] - v(xpsd.vx)[$&at]) le 1m
+  let good = not regulated20 or abs(v(in20)[$&at] - v(xpsd.vx)[$&at]) le 10m
   if not good
-    echo Error: $where leaves end in20 more than 1 mV from vx
+    echo Error: $where leaves end in20 more than 10 mV from vx
+    quit 1
+  end
+  let good = 0
+  let good = not (regulated1 and regulated20) or abs(v(in20)[$&at] - v(in1)[$&at]) le 1m
+  if not good
+    echo Error: $where leaves the ends more than 1 mV apart
     quit 1
   end
 

@@ -225,10 +225,10 @@ def split_junction(edge: np.ndarray, area: np.ndarray, perimeter: np.ndarray) ->
     return area_part, perimeter_part, edge_part
 
 
-def run_deck(deck: str, folder: Path, root: Path, columns: int = 2, least_rows: int = 10) -> np.ndarray:
-    """Runs one deck in its own folder with one thread; returns the columns of result.txt."""
+def run_ngspice(deck: str, folder: Path, root: Path, limit: int = RUN_LIMIT) -> str:
+    """Runs one deck in its own folder with one thread; returns what ngspice
+    printed. An exit code, an error line or the time limit fails."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "result.txt").unlink(missing_ok=True)
     shutil.copy(root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
@@ -236,12 +236,20 @@ def run_deck(deck: str, folder: Path, root: Path, columns: int = 2, least_rows: 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT)
+                                capture_output=True, text=True, timeout=limit)
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"ngspice ran past {RUN_LIMIT} s in {folder}") from None
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise CharacteriseError(f"ngspice ran past {limit} s in {folder}") from None
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0 or "error" in output.lower():
         raise CharacteriseError(f"ngspice failed in {folder} (see ngspice.out)")
+    return output
+
+
+def run_deck(deck: str, folder: Path, root: Path, columns: int = 2, least_rows: int = 10) -> np.ndarray:
+    """Runs one deck in its own folder with one thread; returns the columns of result.txt."""
+    (folder / "result.txt").unlink(missing_ok=True)
+    run_ngspice(deck, folder, root)
     return read_result(folder / "result.txt", columns, least_rows)
 
 

@@ -33,6 +33,40 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    """A MIM capacitor of the kit, cap_cmim, between Metal5 and TopMetal1."""
+
+    name: str
+    plus: str
+    minus: str
+    w: float
+    l: float
+    model: str = "cap_cmim"
+
+    def line(self) -> str:
+        return f"X{self.name} {self.plus} {self.minus} {self.model} w={_number(self.w)}u l={_number(self.l)}u"
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A poly resistor of the kit, rhigh, in b + 1 bodies with b bends, over
+    the substrate node bulk."""
+
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+    bends: int = 0
+    model: str = "rhigh"
+
+    def line(self) -> str:
+        return (f"X{self.name} {self.plus} {self.minus} {self.bulk} {self.model} "
+                f"w={_number(self.w)}u l={_number(self.l)}u b={self.bends}")
+
+
+@dataclass(frozen=True)
 class Instance:
     """One placement of an own subcircuit. There is no multiplier: ngspice
     can drop m= on a subcircuit without a word, so instances are repeated."""

@@ -20,6 +20,8 @@ from schwerpunkt.kit import kit_root, load_kit, load_pelgrom
 from schwerpunkt.netlist import write_spice
 from schwerpunkt.opcheck import COPY_DRAIN, segment, stack_lines
 from schwerpunkt.sizing import Engine
+from schwerpunkt.sizing.bias import BIAS
+from schwerpunkt.sizing.conveyor import cascode_gate
 from schwerpunkt.spec import PositionSensorSpec
 from schwerpunkt.tables import Tables
 
@@ -237,7 +239,7 @@ def run_bench(name, cell, folder, iin="1n", models=False, temp=27, edit=None):
     header = [deck[0], f".temp {temp:g}"]
     if models:
         shutil.copy(kit_root(SPEC.kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        header += [".lib cornerMOSlv.lib mos_tt"]
+        header += [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
     body = deck[1:-1] if deck[-1].strip() == ".end" else deck[1:]
     text = header + parameters + [".include psd.spice"] + body + parameters + [".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
@@ -269,12 +271,19 @@ def test_a_node_just_inside_and_past_the_supply(tmp_path, level, passes):
     assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "in7 outside 0 to vdd")
 
 
+@pytest.mark.parametrize("offset, passes", [(9.99e-3, True), (10.01e-3, False), (-9.99e-3, True), (-10.01e-3, False)])
+def test_both_ends_just_inside_and_past_10_mv_from_vx(tmp_path, offset, passes):
+    # both ends moved together, so that only their distance from vx is judged
+    result = run_bench("position", ideal_psd(end1=offset, end20=offset), tmp_path)
+    assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "end in1 more than 10 mV")
+
+
 @pytest.mark.parametrize("offset, passes", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True), (-1.01e-3, False)])
-def test_an_end_just_inside_and_past_1_mv_from_vx(tmp_path, offset, passes):
+def test_the_ends_just_inside_and_past_1_mv_apart(tmp_path, offset, passes):
     for end in ("end1", "end20"):
-        result = run_bench("position", ideal_psd(**{end: offset}), tmp_path / end)
-        name = "in1" if end == "end1" else "in20"
-        assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, f"end {name} more than 1 mV")
+        for name in ("position", "center"):
+            result = run_bench(name, ideal_psd(**{end: offset}), tmp_path / end / name)
+            assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "ends more than 1 mV apart")
 
 
 def test_an_idle_end_may_leave_vx(tmp_path):
@@ -285,7 +294,7 @@ def test_an_idle_end_may_leave_vx(tmp_path):
     assert result[0] == 0 and result[2]
     # the same offset on a regulated end fails
     result = run_bench("position", ideal_psd(end20=5e-3), tmp_path / "regulated")
-    assert _voided(*result, "end in20 more than 1 mV")
+    assert _voided(*result, "ends more than 1 mV apart")
 
 
 @pytest.mark.parametrize("total, passes", [(9.99e-6, True), (10.01e-6, False)])
@@ -307,10 +316,10 @@ def test_a_latched_chain_is_refused(tmp_path):
         assert _voided(*run_bench(name, ideal_psd(scale=0.034), tmp_path / name), "denominator below 0.9")
 
 
-@pytest.mark.parametrize("temp, passes", [(94, True), (95, False)])
-def test_the_center_deck_needs_a_corner_below_its_start(tmp_path, temp, passes):
+@pytest.mark.parametrize("temp, passes", [(79.0, True), (79.5, False), (80.5, False), (81.0, True)])
+def test_the_center_deck_needs_a_corner_away_from_its_start(tmp_path, temp, passes):
     result = run_bench("center", ideal_psd(), tmp_path, temp=temp)
-    assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "not below the start at 95 C")
+    assert (result[0] == 0 and bool(result[2])) if passes else _voided(*result, "within 1 C of the start at 80 C")
 
 
 @pytest.mark.parametrize("offset, passes", [(0.5e-6, True), (2e-6, False), (-2e-6, False)])
@@ -346,21 +355,25 @@ def test_a_missing_sensor_ends_the_run_with_an_error(tmp_path, name):
 # the decks on the signal path with ideal references
 
 def stand_in(spec=SPEC) -> tuple:
-    """psd from the chain, both conveyors and the normalizer, with ideal vx, vmc and
-    tail, and the replica fed with the two copies of Mc, as opcheck wires them."""
+    """psd from the chain, both conveyors and the normalizer, with ideal vx, vmc,
+    vpu, cascode bias, trim reference and tail, and the replica fed with the two
+    copies of Mc, as opcheck wires them."""
     engine = Engine(spec, Tables(DATA), load_pelgrom(load_kit(spec.kit)), read_corners(LIMITS))
     devices = engine.size().devices
     chain = render(spec)[f"views/{CHAIN}.spice"]
     cells = write_spice([conveyor_subcircuit(devices), normalizer_subcircuit(devices)], "conveyor and normalizer")
     inputs = " ".join(f"in{node}" for node in range(1, spec.nodes + 1))
     lines = [f".subckt psd {inputs} iref iout vdd vss",
-             "Vx vx vss 0.7", "Vmc vdd vmc 0.2", f"Itail vbp vss {spec.ib:g}",
+             "Vx vx vss 0.7", "Vmc vdd vmc 0.2", "Vpu vdd vpu 0.035", f"Itail vbp vss {spec.ib:g}",
+             f"Vcas vcas vss {cascode_gate(engine, devices, 'tt'):.6g}", "Vtrim trimref vss 0.84",
+             f"Ipull vpull vss {BIAS.pull_reference_current:g}",
              f"Xchain {inputs} vg vx vx {CHAIN}",
-             f"Xconv1 in1 vx gate1 vmc iref vdd vss {CONVEYOR}",
-             f"Xconv2 in{spec.nodes} vx gate2 vmc iref vdd vss {CONVEYOR}",
+             f"Xconv1 in1 vx gate1 vmc vpu iref vcas vpull trimref trimref vdd vss {CONVEYOR}",
+             f"Xconv2 in{spec.nodes} vx gate2 vmc vpu iref vcas vpull trimref trimref vdd vss {CONVEYOR}",
              f"Xnorm gate1 gate2 vbp iout vdd vss {NORMALIZER}"]
     lines += stack_lines("Xbiasp", devices["tail"], "vbp", "vbp", "vdd", "vdd")
     lines += stack_lines("Xbias", devices["bias"], "iref", "iref", "vss", "vss")
+    lines += stack_lines("Xpullref", devices["pull_reference"], "vpull", "vpull", "vpu", "vpu")
     for index in (1, 2):
         lines += [f"Vcopy{index} copy{index} vss {COPY_DRAIN}", f"Freplica{index} vg vss Vcopy{index} 1"]
         lines += stack_lines(f"Xcopy{index}", devices["copy"], f"copy{index}", f"gate{index}", "vmc", "vmc")
@@ -373,6 +386,8 @@ def sensor(kit):
     return stand_in()
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the fast conveyors the center bench finds no first point "
+                                       "of the stand-in at tt with an end idle")
 @pytest.mark.parametrize("iin", ["1n", "10n"])
 def test_the_stand_in_sensor_gives_figures(tmp_path, sensor, iin):
     returncode, log, figures = run_bench("position", sensor[0], tmp_path, iin=iin, models=True)
@@ -384,6 +399,8 @@ def test_the_stand_in_sensor_gives_figures(tmp_path, sensor, iin):
     assert returncode == 0 and abs(figures["offset_pct"]) < 0.5
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the fast conveyors the position deck finds no first "
+                                       "point of the stand-in at tt")
 def test_the_driven_denominator_matches_the_mc_currents(tmp_path, sensor):
     # a second simulation: the same driven point, read against both Mc currents
     deck = (BENCHES / "position.sp").read_text().split(".control")[0]

@@ -10,7 +10,8 @@ from schwerpunkt.netlist import write_spice
 from schwerpunkt.opcheck import stack_lines
 from schwerpunkt.sizing import SizingError
 from schwerpunkt.sizing.bias import (BIAS, capacitor, divider, drop, size_bias, size_sink, zero_drive)
-from schwerpunkt.sizing.conveyor import mc_gate_voltage
+from schwerpunkt.sizing.bias import pull_step
+from schwerpunkt.sizing.conveyor import FAST, cascode_gate, mc_gate_voltage
 
 
 
@@ -28,7 +29,7 @@ def devices(engine):
 def test_ports_in_order(devices):
     cell = bias_subcircuit(devices)
     assert cell.name == CELL
-    assert cell.ports == ("iref", "vx", "vmc", "vbp", "vg", "gate1", "gate2", "vdd", "vss")
+    assert cell.ports == ("iref", "vx", "vmc", "vpu", "vbp", "vcas", "vpull", "vg", "gate1", "gate2", "vdd", "vss")
     assert PORTS == cell.ports
 
 
@@ -106,13 +107,14 @@ def test_capacitor_refuses_no_area():
 # simulation with ideal loads
 
 POINTS = ((1e-9, 0.0), (10e-9, 0.0), (10e-9, 70e-9))
-VECTORS = ("v(vx)", "v(vmc)", "i(vrep)", "i(ve1)", "i(ve2)", "i(vn)", "i(vp)")
+VECTORS = ("v(vx)", "v(vmc)", "v(vpu)", "v(vcas)", "i(vrep)", "i(ve1)", "i(ve2)", "i(vn)", "i(vp)")
 
 
 def bench(engine, devices, corner: str) -> str:
     """The cell with the replica on vg, two Mc on gate1 and gate2 with their
-    drains held at 0.7 V, a mirror device on each of vbn and vbp, and an
-    ideal extra load on vmc. Each point sets both Mc to half the input."""
+    drains held at 0.7 V, a mirror device on each of vbn and vbp, an
+    ideal extra load on vmc, and both pull-ups' current drawn from vpu.
+    Each point sets both Mc to half the input."""
     spec, chain = engine.spec, devices["chain"]
     setting = engine.corners[corner]
 
@@ -122,7 +124,8 @@ def bench(engine, devices, corner: str) -> str:
     lines = [f"* psd_bias at {corner}", f".lib cornerMOSlv.lib mos_{setting.process}", f".temp {setting.temp:g}",
              write_spice([bias_subcircuit(devices)], "bias cell"),
              f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", f"Iref vdd iref {spec.iref:g}",
-             "Xbias iref vx vmc vbp vg gate1 gate2 vdd vss psd_bias",
+             "Xbias iref vx vmc vpu vbp vcas vpull vg gate1 gate2 vdd vss psd_bias",
+             f"Ipull vpu 0 {2 * FAST.pull_current:g}",
              "Vrep vx source 0", f"Xreplica vg vg source source sg13_lv_pmos w={chain.w}u l={chain.l}u ng=1",
              "Iload vmc 0 0", "Vn mirrorn 0 0.6", "Vp mirrorp 0 0.6"]
     for index in (1, 2):
@@ -208,3 +211,18 @@ def test_alpha(engine, simulated, corner, index):
     point = simulated[corner][index]
     total = point["i(ve1)"] + point["i(ve2)"]
     assert point["i(vrep)"] == pytest.approx(engine.replica_current(total), rel=0.1)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_vpu_stands_over_vmc_within_its_window(simulated, corner):
+    assert all(0.1 <= point["v(vpu)"] - point["v(vmc)"] <= 0.2 for point in simulated[corner])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the sizing's vpu step reads 15 to 19 mV low and its cascode "
+                                       "bias 14 to 27 mV low against ngspice, the tables' VGS of the vpu follower "
+                                       "and of the cascode stack")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_vpu_step_and_cascode_bias_as_the_sizing_predicts(engine, devices, simulated, corner):
+    point = simulated[corner][1]
+    assert point["v(vpu)"] - point["v(vmc)"] == pytest.approx(pull_step(engine, devices, corner, 0.0), abs=0.015)
+    assert point["v(vcas)"] == pytest.approx(cascode_gate(engine, devices, corner), abs=0.02)

@@ -3,7 +3,8 @@ import re
 import pytest
 
 from schwerpunkt.circuits import sized
-from schwerpunkt.circuits.conveyor import CANCEL_CELL, CELL as CONVEYOR, PORTS, conveyor_subcircuit
+from schwerpunkt.circuits.conveyor import (CANCEL_CELL, CELL as CONVEYOR, PORTS, cancel_conveyor_subcircuit,
+                                          conveyor_subcircuit)
 from schwerpunkt.circuits.normalizer import normalizer_subcircuit
 from schwerpunkt.netlist import write_spice
 from schwerpunkt.sizing import SizedDevice, size_sensor
@@ -40,15 +41,35 @@ def _terminals(cell, name):
 def test_conveyor_feeds_back_through_the_output_side(devices):
     cell = conveyor_subcircuit(devices)
     assert cell.name == CONVEYOR and cell.ports == PORTS
-    # the second stage inverts, so the end node must drive the mirror's output side
-    assert _terminals(cell, "Minb") == ("first", "end", "tail", "vss")
-    assert _terminals(cell, "Mina") == ("diode", "vx", "tail", "vss")
-    assert _terminals(cell, "Msecond") == ("gate", "first", "vdd", "vdd")
+    # a rising end must raise Mc's gate: the end drives the side that the output copies
+    assert _terminals(cell, "Minb") == ("db", "end", "tail", "vss")
+    assert _terminals(cell, "Mina") == ("da", "vx", "tail", "vss")
+    assert _terminals(cell, "Mup") == ("out", "db", "vdd", "vdd")
+    assert _terminals(cell, "Mturn") == ("dn", "da", "vdd", "vdd")
+    assert _terminals(cell, "Mcas") == ("out", "vcas", "cas", "vss")
+    assert _terminals(cell, "Mfollower") == ("vss", "out", "gate", "gate")
+    assert _terminals(cell, "Mpull") == ("gate", "vpull", "vpu", "vpu")
     assert _terminals(cell, "Mc") == ("end", "gate", "vmc", "vmc")
 
 
+def test_conveyor_has_its_lead_network_on_the_output(devices):
+    lines = write_spice([conveyor_subcircuit(devices)], "probe").splitlines()
+    assert any(line.startswith("XCcomp out zero cap_cmim ") for line in lines)
+    assert any(line.startswith("XRzero_0 zero Rzero_r1 vss rhigh ") for line in lines)
+    last = devices["comp_res"].series - 1
+    assert any(line.startswith(f"XRzero_{last} Rzero_r{last} vss vss rhigh ") for line in lines)
+
+
+def test_mc_starts_with_its_narrow_drain_segment_on_the_end(devices):
+    segments = sized("Mc", devices["mc"], "end", "gate", "vmc", "vmc")
+    assert len(segments) == devices["mc"].series + 1
+    first = segments[0]
+    assert (first.drain, first.w, first.l, first.ng) == ("end", devices["mc"].drain_w, devices["mc"].drain_l, 1)
+    assert all(segment.w == devices["mc"].w for segment in segments[1:])
+
+
 def test_cancel_conveyor_takes_its_own_input_pair_and_mc(devices):
-    cell = conveyor_subcircuit(devices, cancel=True)
+    cell = cancel_conveyor_subcircuit(devices)
     assert cell.name == CANCEL_CELL
     mc = next(item for item in cell.devices if item.name.startswith("Mc"))
     assert mc.w == pytest.approx(devices["cancel_mc"].w)

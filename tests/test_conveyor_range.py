@@ -5,23 +5,28 @@ from schwerpunkt.circuits.conveyor import CELL, conveyor_subcircuit
 from schwerpunkt.kit import kit_root
 from schwerpunkt.netlist import write_spice
 from schwerpunkt.opcheck import stack_lines
-from schwerpunkt.sizing.conveyor import mc_gate_voltage, regulated_top
+from schwerpunkt.sizing.bias import BIAS
+from schwerpunkt.sizing.conveyor import cascode_gate, mc_gate_voltage, regulated_top
 
 SWING = 5e-3
 
 
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
-def test_amplifier_output_covers_what_regulation_needs(tmp_path, engine, devices, corner):
+def test_conveyor_output_covers_what_regulation_needs(tmp_path, engine, devices, corner):
     # the conveyor with its loop open: the end node held 5 mV either side of vx, Mc's drain on it
     spec = engine.spec
     process = engine.corners[corner]
-    bias = devices["bias"]
+    vpu = engine.vmc + engine.design.idle_drive
     lines = [f"* conveyor output range at {corner}", f".lib cornerMOSlv.lib mos_{process.process}",
+             ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
              f".temp {process.temp:g}", write_spice([conveyor_subcircuit(devices)], "conveyor"),
-             f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", "Vx vx 0 0.7", f"Vmc vmc 0 {engine.vmc}",
-             "Vend end 0 0.7", f"Iref vdd vbn {spec.iref:g}"]
-    lines += stack_lines("Xbias", bias, "vbn", "vbn", "vss", "vss")
-    lines += [f"Xconveyor end vx gate vmc vbn vdd vss {CELL}", ".options gmin=1e-15 abstol=1e-14",
+             f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", "Vx vx 0 0.7", f"Vmc vmc 0 {engine.vmc}", f"Vpu vpu 0 {vpu}",
+             f"Vcas vcas 0 {cascode_gate(engine, devices, corner):.6g}", "Vtrim trimref 0 0.84",
+             f"Ipull vpull 0 {BIAS.pull_reference_current:g}", "Vend end 0 0.7", f"Iref vdd vbn {spec.iref:g}"]
+    lines += stack_lines("Xbias", devices["bias"], "vbn", "vbn", "vss", "vss")
+    lines += stack_lines("Xpullref", devices["pull_reference"], "vpull", "vpull", "vpu", "vpu")
+    lines += [f"Xconveyor end vx gate vmc vpu vbn vcas vpull trimref trimref vdd vss {CELL}",
+              ".options gmin=1e-15 abstol=1e-13",
               ".control", "set num_threads=1", f"dc Vend {0.7 - SWING:g} {0.7 + SWING:g} {SWING:g}",
               "let output = v(gate)", "wrdata result.txt output", "quit", ".endc", ".end"]
     data = run_deck("\n".join(lines) + "\n", tmp_path / "range", kit_root(spec.kit), columns=2, least_rows=3)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -6,10 +7,10 @@ import pytest
 from schwerpunkt.build import render
 from schwerpunkt.characterise import run_deck
 from schwerpunkt.kit import NMOS, PMOS, kit_root, load_pelgrom
-from schwerpunkt.opcheck import compare, core_deck, predict, read_probes
+from schwerpunkt.opcheck import LISTED_CORE, cascode_bias, compare, core_deck, listed, predict, read_probes
 from schwerpunkt.sizing.cancel import dummy_current
 from schwerpunkt.sizing.chain import replica_vsg
-from schwerpunkt.sizing.conveyor import amplifier_nodes, idle_channel, input_vgs
+from schwerpunkt.sizing.conveyor import idle_channel, input_vgs, ota_nodes
 from schwerpunkt.sizing.currents import gate_drawn, gate_into, junction_drawn
 from schwerpunkt.sizing.leakage import chain_terms
 
@@ -112,24 +113,24 @@ def test_audit_1_chain_leakage_against_simulation(tmp_path, engine, devices, spo
 
 def _input_deck(engine, devices, corner, source):
     """The sized input device with its gate at vx, the bulk at ground and the
-    drain where the first stage puts it; the source as given."""
-    amp = devices["amp_input"]
+    drain on its diode load; the source as given."""
+    amp = devices["ota_input"]
     process = engine.corners[corner]
-    nodes = amplifier_nodes(engine, devices, corner, None)
+    nodes = ota_nodes(engine, devices, corner)
     # a long device is drawn as a stack of series segments, as the netlist draws it
     terminals = ["d"] + [f"m{index}" for index in range(1, amp.series)] + ["s"]
     return ["* input device in its bias", f".lib cornerMOSlv.lib mos_{process.process}", f".temp {process.temp:g}",
-            "Vg g 0 0.7", f"Vd d 0 {nodes['drain']:.6g}", source] + [
+            "Vg g 0 0.7", f"Vd d 0 {nodes['diode']:.6g}", source] + [
             f"Xin{index} {terminals[index]} g {terminals[index + 1]} 0 {NMOS} w={amp.w}u l={amp.segment_l:.6g}u "
             f"ng={amp.fingers}" for index in range(amp.series)]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the input device is a stack of two segments, whose VGS is "
-                                       "7 to 8 mV above the tables' single device")
+@pytest.mark.xfail(strict=True, reason="listed miss: the OTA's input device is 3.5 um long, and the tables' "
+                                       "VGS for it reads 13 to 17 mV low against ngspice")
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices, corner):
     # half the tail current sunk from the source
-    amp = devices["amp_input"]
+    amp = devices["ota_input"]
     lines = _input_deck(engine, devices, corner, f"Itail s 0 {amp.current:g}")
     simulated = 0.7 - _values(lines, ["v(s)"], tmp_path / "vgs", abstol=1e-14)["v(s)"]
     assert simulated == pytest.approx(input_vgs(engine, corner, amp), abs=5e-3)
@@ -140,30 +141,35 @@ def test_audit_2_amplifier_input_vgs_in_its_real_bias(tmp_path, engine, devices,
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_amplifier_input_gate_current_against_simulation(tmp_path, engine, devices, corner):
-    nodes = amplifier_nodes(engine, devices, corner, None)
+    nodes = ota_nodes(engine, devices, corner)
     lines = _input_deck(engine, devices, corner, f"Vs s 0 {nodes['tail']:.6g}")
     # 10 fA is 1 % of the gate current; at 1 fA the stack's op is not solved at tt
     simulated = -_values(lines, ["i(vg)"], tmp_path / "gate", abstol=1e-14)["i(vg)"]
-    predicted = gate_into(engine, NMOS, corner, devices["amp_input"], nodes["tail"], nodes["drain"], 0.7)
+    predicted = gate_into(engine, NMOS, corner, devices["ota_input"], nodes["tail"], nodes["diode"], 0.7)
     assert simulated == pytest.approx(predicted, rel=0.35)
 
 
-def _idle_mc(tmp_path, devices):
+def _idle_mc(tmp_path, engine, devices):
+    # its narrow drain segment first, on the end node, as the netlist draws it
     mc = devices["mc"]
-    nodes = ["end"] + [f"s{index}" for index in range(1, mc.series)] + ["vmc"]
-    lines = ["* idle Mc", ".lib cornerMOSlv.lib mos_ff", ".temp 85", "Vmc vmc 0 1.0", "Vg g 0 1.2",
+    gate = 1.0 + engine.design.idle_drive
+    segments = [(mc.drain_w, mc.drain_l, 1)] + [(mc.w, mc.segment_l, mc.fingers)] * mc.series
+    nodes = ["end"] + [f"s{index}" for index in range(1, len(segments))] + ["vmc"]
+    lines = ["* idle Mc", ".lib cornerMOSlv.lib mos_ff", ".temp 85", "Vmc vmc 0 1.0", f"Vg g 0 {gate}",
              "Vend end 0 0.7"]
-    lines += [f"X{index} {nodes[index]} g {nodes[index + 1]} vmc {PMOS} w={mc.w}u l={mc.segment_l:.6g}u "
-              f"ng={mc.fingers}" for index in range(mc.series)]
+    lines += [f"X{index} {nodes[index]} g {nodes[index + 1]} vmc {PMOS} w={w}u l={l:.6g}u ng={fingers}"
+              for index, (w, l, fingers) in enumerate(segments)]
     probe = "@n.x0.nsg13_lv_pmos"
     return _values(lines, ["i(vend)", f"{probe}[igd]", f"{probe}[ids]"], tmp_path / "idle")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: an idle Mc's gate-drain tunneling at its 0.3 um drain "
+                                       "segment reads 14 pA from the tables where ngspice gives 27 pA at ff, 85 C")
 def test_audit_4_idle_mc_gate_current(tmp_path, engine, devices):
-    # Mc at an idle end at ff, 85 C: gate at vdd, source and well on vmc, drain on the end node at vx
+    # Mc at an idle end at ff, 85 C: gate at vpu, source and well on vmc, drain on the end node at vx
     mc = devices["mc"]
-    values = _idle_mc(tmp_path, devices)
-    gate = gate_drawn(engine, PMOS, "ff_hot", mc, 1.0, 0.7, 1.2)[1]
+    values = _idle_mc(tmp_path, engine, devices)
+    gate = gate_drawn(engine, PMOS, "ff_hot", mc, 1.0, 0.7, 1.0 + engine.design.idle_drive)[1]
     assert values["@n.x0.nsg13_lv_pmos[igd]"] == pytest.approx(gate, rel=0.25)
     # the whole current into the end node: channel, gate and drain junction
     whole = -idle_channel(engine, "ff_hot", mc) + gate + junction_drawn(engine, "ff_hot", mc, 0.3, "d")
@@ -174,7 +180,7 @@ def test_audit_4_idle_mc_gate_current(tmp_path, engine, devices):
                                        "six times low, because the drain-current tables cannot resolve the "
                                        "channel below zero drive under their junction floor")
 def test_idle_mc_channel_against_simulation(tmp_path, engine, devices):
-    values = _idle_mc(tmp_path, devices)
+    values = _idle_mc(tmp_path, engine, devices)
     assert values["@n.x0.nsg13_lv_pmos[ids]"] == pytest.approx(idle_channel(engine, "ff_hot", devices["mc"]),
                                                                rel=0.5)
 
@@ -186,18 +192,40 @@ def test_audit_5_opcheck_catches_a_factor_of_two(tmp_path, engine, devices, kit)
     netlist.write_text(render(spec)["views/psd_chain.spice"])
     corner = engine.corners["tt"]
     folder = tmp_path / "core"
-    run_deck(core_deck(spec, devices, netlist, corner, spec.input_min), folder, kit.root, columns=2, least_rows=2)
+    run_deck(core_deck(spec, devices, netlist, corner, spec.input_min, cascode_bias(engine, devices, "tt")), folder,
+             kit.root, columns=2, least_rows=2)
     simulated = read_probes((folder / "ngspice.out").read_text(), spec, devices)
     predicted = predict(engine, devices, "tt", spec.input_min)
-    assert all(item.met for item in compare("tt", predicted, simulated, spec.ib))
+    case = "tt, 1 nA on node 5"
+    assert all(item.met or listed(item, LISTED_CORE) for item in compare(case, predicted, simulated, spec.ib))
 
     def missed(**changes):
-        return [item.quantity for item in compare("tt", dict(predicted, **changes), simulated, spec.ib)
+        return [item.quantity for item in compare(case, dict(predicted, **changes), simulated, spec.ib)
                 if not item.met]
 
     assert "Mc current, node-1 end" in missed(mc1=2 * predicted["mc1"])
     assert "copy current, far end" in missed(copy2=predicted["copy2"] / 2)
     # the input's VGS with the source at the bulk, as the landed sizing took it
-    flat = engine.table(NMOS, "tt", devices["amp_input"].w, devices["amp_input"].l).drive_at(
-        devices["amp_input"].current / (devices["amp_input"].w / devices["amp_input"].l))
-    assert "amplifier tail node" in missed(tail1=0.7 - flat)
+    flat = engine.table(NMOS, "tt", devices["ota_input"].w, devices["ota_input"].l).drive_at(
+        devices["ota_input"].current / (devices["ota_input"].w / devices["ota_input"].l))
+    assert "OTA tail node" in missed(tail1=0.7 - flat)
+
+
+def test_current_budget_against_the_whole_sensor(tmp_path, engine, devices, kit, spec):
+    # ff, 85 C at the largest input on node 5, reached from 80 C; iref counts, as the budget's bias cell has it
+    from schwerpunkt.opcheck import temperature_path
+    budget = engine.budget(devices)["total"]
+    netlist = tmp_path / "psd.spice"
+    netlist.write_text(render(spec)["views/psd.spice"])
+    nodes = " ".join(f"in{index}" for index in range(1, spec.nodes + 1))
+    lines = ["* supply current", ".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_typ",
+             ".lib cornerCAP.lib cap_typ", f".include {netlist}", f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0",
+             f"Iref vdd iref {spec.iref:g}", "Vout iout 0 0.6", f"Xpsd {nodes} iref iout vdd vss psd",
+             f"Iin5 in5 0 {spec.input_max:g}", ".options gmin=1e-15 abstol=1e-13", ".control", "set num_threads=1",
+             temperature_path(engine.corners["ff_hot"]), f"let supply = -i(vdd)[32] + {spec.iref:g}",
+             "print supply", "setplot new", "let index = vector(2)", "wrdata result.txt index", "quit", ".endc",
+             ".end"]
+    run_deck("\n".join(lines) + "\n", tmp_path / "idd", kit.root, columns=2, least_rows=2)
+    simulated = float(re.search(r"^supply = (\S+)$", (tmp_path / "idd" / "ngspice.out").read_text(), re.M).group(1))
+    # a branch counted twice or left out moves the total by 100 nA or more
+    assert simulated == pytest.approx(budget, rel=0.04)

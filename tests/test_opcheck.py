@@ -13,7 +13,7 @@ def _device(**values):
     return SizedDevice(**base)
 
 
-DEVICES = {"mc": _device(), "amp_tail": _device(model="sg13_lv_nmos", series=1)}
+DEVICES = {"mc": _device(), "ota_tail": _device(model="sg13_lv_nmos", series=1)}
 
 
 def _predicted():
@@ -41,7 +41,7 @@ def test_exact_match_is_met():
 @pytest.mark.parametrize("shift, met", [(0.99, True), (1.01, False)])
 def test_voltages_just_inside_and_past(shift, met):
     items = compare("case", _predicted(), _simulated(tail1=0.6 + shift * VOLTAGE_TOLERANCE), 1e-7)
-    assert _quantity(items, "amplifier tail node").met is met
+    assert _quantity(items, "OTA tail node").met is met
     items = compare("case", _predicted(), _simulated(gate1=0.72 - shift * VOLTAGE_TOLERANCE), 1e-7)
     assert _quantity(items, "Mc gate, node-1 end").met is met
 
@@ -64,7 +64,7 @@ def test_ends_and_output_just_inside_and_past(offset, met):
 def test_a_factor_of_two_in_a_current_rule_fails():
     # a split rule off by 2, or a tail mirrored at half its ratio
     predicted = _predicted()
-    for key, label in (("mc1", "Mc current, node-1 end"), ("amp_tail1", "amplifier tail current")):
+    for key, label in (("mc1", "Mc current, node-1 end"), ("amp_tail1", "OTA tail current")):
         doubled = dict(predicted, **{key: 2 * predicted[key]})
         assert not _quantity(compare("case", doubled, _simulated(), 1e-7), label).met
 

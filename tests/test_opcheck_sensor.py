@@ -19,7 +19,8 @@ CURRENT = 10e-9
 @pytest.fixture(scope="module")
 def predicted(engine, devices):
     values = sensor_currents(engine, devices, "tt", CURRENT)
-    values.update(sensor_voltages(engine, devices, "tt", CURRENT, {"vx": engine.design.vx, "vmc": engine.vmc}))
+    values.update(sensor_voltages(engine, devices, "tt", CURRENT, {"vx": engine.design.vx, "vmc": engine.vmc,
+                                                                   "vpu": engine.vmc + engine.design.idle_drive}))
     return values
 
 
@@ -177,7 +178,10 @@ def test_every_device_is_compared_or_skipped_with_a_reason(engine, devices):
     currents = sensor_currents(engine, devices, "tt", CURRENT)
     left_out = dict(skipped(engine.spec, devices, currents))
     dummies = {f"cancel.Mdummy{index}" for index in range(1, engine.spec.nodes)}
-    assert set(left_out) == dummies | {"bias.Mcap", "bias.Mstart1", "bias.Mstart2"}
+    servo = {f"servo.{name}" for name in ("Mgmtail", "Mgma", "Mgmb", "Mmirrora", "Mmirrorb", "Mhelper", "Mhelpersink",
+                                          "Mswitch", "Mclamp", "Mdet1", "Mdet2", "Mdetloadb", "Mholddriver", "Mholdsink")}
+    assert set(left_out) == dummies | servo | {"bias.Mcap", "conveyor1.Mstart", "conveyor2.Mstart", "conveyor1.Mzeroshunt",
+                                               "conveyor2.Mzeroshunt"}
     assert all(left_out.values())
     assert "bias.Mstartvg" in currents and "chain.Mreplica" in currents
 
@@ -203,25 +207,25 @@ def test_deck_feeds_the_sensor_from_vdd_and_iref_alone(engine, devices):
     assert lines[0].startswith("* ")
     assert ".lib cornerMOSlv.lib mos_ss" in lines and ".temp 0" in lines
     assert "Iref vdd iref 1e-07" in lines and "Vout iout 0 0.6" in lines
-    assert ".options gmin=1e-15 abstol=1e-14" in lines and "gminsteps" not in deck
+    assert ".options gmin=1e-15 abstol=1e-13" in lines and "gminsteps" not in deck
     assert "set num_threads=1" in lines
     sinks = [line for line in lines if line.startswith("Iin")]
     assert len(sinks) == spec.nodes
     assert [line for line in sinks if not line.endswith(" 0")] == ["Iin5 in5 0 1e-08"]
     assert all(f"print {last(vector)}" in lines for vector in vectors.values())
-    assert "dc temp 95 0 -2.96875" in lines and "op" not in lines
+    assert "dc temp 80 0 -2.5" in lines and "op" not in lines
     assert not any(line.startswith(("V", "I")) and "vx" in line.split()[1:3] for line in lines)
 
 
-@pytest.mark.parametrize("temp, passes", [(94.9, True), (95.0, False)])
-def test_the_deck_needs_a_corner_below_the_start_of_its_path(engine, devices, temp, passes):
+@pytest.mark.parametrize("temp, passes", [(78.9, True), (79.1, False), (80.9, False), (81.1, True)])
+def test_the_deck_needs_a_corner_away_from_the_start_of_its_path(engine, devices, temp, passes):
     spec = engine.spec
     vectors = list(sensor_vectors(spec, devices).values())
     corner = replace(engine.corners["tt"], temp=temp)
     if passes:
-        assert f"dc temp 95 {temp:g} {(temp - 95) / 32!r}" in sensor_deck(spec, Path("p"), corner, CURRENT, vectors)
+        assert f"dc temp 80 {temp:g} {(temp - 80) / 32!r}" in sensor_deck(spec, Path("p"), corner, CURRENT, vectors)
     else:
-        with pytest.raises(OpcheckError, match="not below the start"):
+        with pytest.raises(OpcheckError, match="within 1 C of the start"):
             sensor_deck(spec, Path("p"), corner, CURRENT, vectors)
 
 
@@ -267,10 +271,16 @@ def test_listed_misses_gate_nothing_and_a_met_one_fails(monkeypatch, capsys, sen
     assert opcheck.main([]) == code
 
 
-def test_a_core_miss_is_never_listed(monkeypatch):
-    core = [Comparison("ss_cold, 1 nA on node 5", TAIL, 0.42, 0.40, 0.01)]
+@pytest.mark.parametrize("core, code", [
+    ([Comparison("ss_cold, 1 nA on node 5", TAIL, 0.42, 0.40, 0.01)], 1),
+    ([Comparison("ss_cold, 1 nA on node 5", "OTA tail node", 0.42, 0.40, 0.01)], 0),
+    ([Comparison("ss_cold, 1 nA on node 5", "OTA tail node", 0.42, 0.415, 0.01)], 1),
+    ([Comparison("ff_hot, 1 nA on node 5", "end 1 at vx", 0.7, 0.6975, END_TOLERANCE)], 0),
+    ([Comparison("tt, 1 nA on node 5", "end 1 at vx", 0.7, 0.6975, END_TOLERANCE)], 1),
+])
+def test_a_core_miss_is_listed_only_in_the_core_list(monkeypatch, core, code):
     monkeypatch.setattr(opcheck, "opcheck", lambda *arguments: (core, [], []))
-    assert opcheck.main([]) == 1
+    assert opcheck.main([]) == code
 
 
 def test_the_run_fails_when_a_case_cannot_run(monkeypatch):
@@ -299,8 +309,9 @@ def tt_run(tmp_path_factory, engine, devices, kit):
     return output, predicted, simulated
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at tt the vx amplifier tail node, the vx follower gate and "
-                                       "the dummy conveyor's amplifier tail node lie 14 to 28 mV from the sizing")
+@pytest.mark.xfail(strict=True, reason="listed miss: at tt the quantities that opcheck lists miss (the vx buffer's "
+                                       "tail node and follower gate, the OTAs' tail nodes, the cascode bias, the vpu "
+                                       "pass gate, the servo's reference chain and the half copies)")
 def test_whole_sensor_at_tt_within_tolerance(engine, tt_run):
     output, predicted, simulated = tt_run
     items = [solve_row("tt", output)] + sensor_compare("tt", engine.spec, predicted, simulated)

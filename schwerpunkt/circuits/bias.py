@@ -1,4 +1,4 @@
-"""Bias cell psd_bias: mirrors from iref, the vx buffer, the vmc rail and the replica's sink."""
+"""Bias cell psd_bias: mirrors from iref, the vx buffer, the vmc and vpu rails, the cascode bias and the replica's sink."""
 
 from __future__ import annotations
 
@@ -6,7 +6,7 @@ from ..netlist import Subcircuit
 from . import sized
 
 CELL = "psd_bias"
-PORTS = ("iref", "vx", "vmc", "vbp", "vg", "gate1", "gate2", "vdd", "vss")
+PORTS = ("iref", "vx", "vmc", "vpu", "vbp", "vcas", "vpull", "vg", "gate1", "gate2", "vdd", "vss")
 
 
 def bias_subcircuit(devices: dict) -> Subcircuit:
@@ -38,9 +38,19 @@ def bias_subcircuit(devices: dict) -> Subcircuit:
     body += sized("Mrefmc", devices["vmc_reference"], "vset", "vset", "vdd", "vdd")
     body += sized("Msinkmc", devices["vmc_sink"], "vset", "iref", "vss", "vss")
 
-    # start-up: off at the rail's drop, on when vmc sags to vx
-    body += sized("Mstart1", devices["vmc_start"], "gate1", "vmc", "vdd", "vdd")
-    body += sized("Mstart2", devices["vmc_start"], "gate2", "vmc", "vdd", "vdd")
+    # vpu rail for the pull-ups: a flipped voltage follower on vset
+    body += sized("Mfollowpu", devices["vpu_follower"], "vpux", "vset", "vpu", "vpu")
+    body += sized("Msinkpu", devices["vpu_sink"], "vpux", "iref", "vss", "vss")
+    body += sized("Mpasspu", devices["vpu_pass"], "vpu", "vpux", "vdd", "vdd")
+
+    # pull-up reference diode on vpu
+    body += sized("Mpullref", devices["pull_reference"], "vpull", "vpull", "vpu", "vpu")
+    body += sized("Mpullsink", devices["pull_sink"], "vpull", "iref", "vss", "vss")
+
+    # cascode bias of the conveyors' down branches
+    body += sized("Mcassource", devices["cascode_source"], "vcas", "vbp", "vdd", "vdd")
+    body += sized("Mcasbias", devices["cascode_bias"], "vcas", "vcas", "casx", "vss")
+    body += sized("Mcasmirror", devices["cascode_mirror"], "casx", "casx", "vss", "vss")
 
     # copies of both Mc into the sink of the replica's current
     body += sized("Mcopy1", devices["copy"], "sum", "gate1", "vmc", "vmc")

@@ -11,7 +11,7 @@ from ..kit import NMOS, PMOS
 from ..layout.primitives import MAX_FINGER_UM
 from ..tables import TableError
 from .chain import replica_vsg
-from .conveyor import raised_vgs, size_amplifier
+from .conveyor import FAST, raised_vgs, regulated_top
 from .rules import Context, SizedDevice, SizingError, pick_worst, saturation_need, snap_up, split
 
 
@@ -33,12 +33,13 @@ class BiasDesign:
     shunt_squares: float = 10.0
     drop_band: tuple = (0.15, 0.30)
     leakage: float = 5e-9
-    supply_limit: float = 0.8e-6
+    supply_limit: float = 1.1e-6
+    pull_follower_current: float = 25e-9
+    pull_reference_current: float = 25e-9
+    pass_squares: float = 2.0
 
 
 BIAS = BiasDesign()
-START_OFF = 10.0
-START_ON = 1.5
 
 
 # table lookups that the rules share
@@ -148,7 +149,7 @@ def size_buffer(context: Context, devices: dict) -> dict:
                               BIAS.follower_gm_over_id)
 
     # the follower gate is the dominant pole, and vx with the conveyor inputs on it the second
-    inputs = size_amplifier(context)["amp_input"]
+    inputs = devices["ota_input"]
     load_area = 2 * inputs.area
     slowest = pick_worst({corner: follower_gm(context, corner, follower) / input_gm(context, corner, amp_input)
                           for corner in context.corners}, largest=False)[1]
@@ -237,6 +238,84 @@ def size_rail(context: Context, devices: dict) -> dict:
     return rail
 
 
+# pull-up rail vpu: a flipped voltage follower on vmc's reference
+
+def pull_load(context: Context, regulating: int) -> float:
+    """Current drawn from vpu with a number of ends regulating: their
+    pull-ups, the pull-up reference and the follower's own bias."""
+    return regulating * FAST.pull_current + BIAS.pull_reference_current + BIAS.pull_follower_current
+
+
+def pull_step(context: Context, devices: dict, corner: str, vmc_load: float) -> float:
+    """vpu - vmc. Both hang from vset: vmc one shunt VSG above it, vpu one
+    follower VSG above it, so the step is the difference of the two."""
+    shunt_current = BIAS.rail_current - vmc_load
+    return (drive(context, corner, devices["vpu_follower"], BIAS.pull_follower_current) -
+            drive(context, corner, devices["vmc_shunt"], shunt_current))
+
+
+def size_pull_rail(context: Context, devices: dict) -> dict:
+    """vpu sits idle_drive above vmc, so that an idle Mc's gate stops there.
+    A pMOS follower with its gate on vset senses vpu and drives the gate of a
+    pass device from vdd, so the pass device needs no saturation margin in
+    the small drop that vpu leaves it. The follower is sized at tt with
+    vmc at its largest load."""
+    design = context.design
+    shunt_current = BIAS.rail_current - BIAS.rail_load
+    needed = drive(context, "tt", devices["vmc_shunt"], shunt_current) + design.idle_drive
+    squares = BIAS.pull_follower_current / density(context, PMOS, "tt", 1.0, 10.0, needed)
+    follower = sized_squares(context, "vpu_follower", PMOS, squares, BIAS.pull_follower_current,
+                             "vpu idle_drive above vmc at tt")
+    rail = {"vpu_follower": follower,
+            "vpu_sink": scaled(context, "vpu_sink", devices["bias"], BIAS.pull_follower_current),
+            "vpu_pass": sized_squares(context, "vpu_pass", PMOS, BIAS.pass_squares, pull_load(context, 2),
+                                      "pass device of the vpu rail", width=2.0)}
+    known = dict(devices, **rail)
+    for name in context.corners:
+        steps = [pull_step(context, known, name, load) for load in (0.0, BIAS.rail_load)]
+        context.check(f"vpu above vmc at {name}, least", min(steps), 0.1, "V", "min")
+        context.check(f"vpu above vmc at {name}, greatest", max(steps), 0.2, "V", "max")
+        vpu = context.spec.vdd - drop(context, known, name, BIAS.rail_load) + max(steps)
+        gate = context.spec.vdd - drive(context, name, rail["vpu_pass"], pull_load(context, 2))
+        context.check(f"vpu follower saturated at {name}", vpu - gate,
+                      need(context, name, follower, BIAS.pull_follower_current), "V", "min")
+        context.check(f"vpu follower's sink saturated at {name}", gate,
+                      need(context, name, rail["vpu_sink"], BIAS.pull_follower_current), "V", "min")
+
+    # pull-up reference: a pMOS diode on vpu at a quarter of the pull-up current
+    pull = devices["pull_up"]
+    rail["pull_reference"] = context.device("pull_reference", PMOS, snap_up(pull.w * BIAS.pull_reference_current /
+                                                                            FAST.pull_current), pull.l,
+                                            BIAS.pull_reference_current, "the pull-up at its reference current")
+    rail["pull_sink"] = scaled(context, "pull_sink", devices["bias"], BIAS.pull_reference_current)
+    return rail
+
+
+def size_cascode_bias(context: Context, devices: dict) -> dict:
+    """A copy of the OTA's cascode stacked on a copy of its mirror diode, both
+    diode-connected at the branch current, fed by a copy of the normalizer's
+    tail. The cascode's source then sits at the mirror diode's VGS at every
+    corner, and both drains of the mirror see the same voltage."""
+    mirror, cascode, tail = devices["ota_mirror"], devices["ota_cascode"], devices["tail"]
+    current = cascode.current
+    feed = sized_squares(context, "cascode_source", PMOS, (tail.w / tail.l) * current / context.spec.ib, current,
+                         "copy of the normalizer's tail", width=context.design.narrow_width)
+    return {"cascode_source": feed,
+            "cascode_bias": context.device("cascode_bias", NMOS, cascode.w, cascode.l, current, "copy of the cascode"),
+            "cascode_mirror": context.device("cascode_mirror", NMOS, mirror.w, mirror.l, current,
+                                             "copy of the mirror diode")}
+
+
+def check_pull_up(context: Context, devices: dict) -> None:
+    """The pull-up must lift Mc's gate as far as the smallest end current
+    needs, from vpu at its lowest over vmc's load."""
+    for name in context.corners:
+        step = min(pull_step(context, devices, name, load) for load in (0.0, BIAS.rail_load))
+        top = regulated_top(context, devices, name) - context.vmc
+        context.check(f"pull-up saturated at the smallest end current at {name}", step - top,
+                      need(context, name, devices["pull_up"], FAST.pull_current), "V", "min")
+
+
 # sink of the replica's current from vg
 
 def zero_drive(context: Context, corner: str, device: SizedDevice) -> float:
@@ -299,40 +378,6 @@ def size_vg_start(context: Context, devices: dict) -> dict:
     return {"vg_start": start}
 
 
-# start-up of the vmc rail
-
-def start_current(context: Context, corner: str, device: SizedDevice, drive_v: float) -> float:
-    table = context.table(PMOS, corner, device.w, device.l)
-    return (device.w / device.l) * table.channel(drive_v)
-
-
-def size_start(context: Context, devices: dict) -> dict:
-    """A pMOS from vdd onto each Mc gate with its own gate on vmc. The circuit
-    has a second DC state in which both amplifiers hold Mc's gates low and
-    the copies of Mc draw all that the rail can source, so vmc sags below vx.
-    This device is off at the rail's normal drop, where it must stay a tenth
-    under the second stage's sink, and with vmc down at vx it must source
-    one and a half times that sink, so that no amplifier can hold the gate
-    low. In the latched state vmc sits below vx, so it sources more there."""
-    spec, design = context.spec, context.design
-    sink = design.second_current
-    drops = {name: min(drop(context, devices, name, 0.0), drop(context, devices, name, BIAS.rail_load))
-             for name in context.corners}
-    probe = sized_squares(context, "vmc_start", PMOS, 0.1, sink, "probe", width=design.narrow_width)
-    per_square = {name: start_current(context, name, probe, drops[name]) / (probe.w / probe.l)
-                  for name in context.corners}
-    corner, leakiest = pick_worst(per_square)
-    length = snap_up(design.narrow_width * leakiest / (sink / START_OFF))
-    start = context.device("vmc_start", PMOS, design.narrow_width, length, sink / START_OFF,
-                           f"off at the rail's drop at {corner}")
-    for name in context.corners:
-        context.check(f"vmc start-up off at {name}", start_current(context, name, start, drops[name]),
-                      sink / START_OFF, "A")
-        context.check(f"vmc start-up overpowers the sink at {name}",
-                      start_current(context, name, start, spec.vdd - design.vx), START_ON * sink, "A", "min")
-    return {"vmc_start": start}
-
-
 # the whole cell
 
 def supply_current(context: Context, devices: dict, corner: str) -> float:
@@ -340,7 +385,8 @@ def supply_current(context: Context, devices: dict, corner: str) -> float:
     spec = context.spec
     divider_current = divider(context, corner, devices["vx_reference_p"], devices["vx_reference_n"])[0]
     return (spec.iref + spec.ib + divider_current + BIAS.amplifier_tail + BIAS.follower_current +
-            context.replica_current(spec.input_max) + BIAS.rail_current + BIAS.reference_current)
+            context.replica_current(spec.input_max) + BIAS.rail_current + BIAS.reference_current +
+            BIAS.pull_follower_current + BIAS.pull_reference_current + devices["ota_mirror"].current)
 
 
 def size_bias(context: Context, devices: dict | None = None) -> dict:
@@ -357,10 +403,11 @@ def size_bias(context: Context, devices: dict | None = None) -> dict:
     cell.update(size_buffer(context, known))
     check_buffer(context, dict(known, **cell))
     cell.update(size_rail(context, known))
+    cell.update(size_cascode_bias(context, dict(known, **cell)))
+    cell.update(size_pull_rail(context, dict(known, **cell)))
     cell.update(size_sink(context, known))
     check_sink(context, dict(known, **cell))
     cell.update(size_vg_start(context, dict(known, **cell)))
-    cell.update(size_start(context, dict(known, **cell)))
     for corner in context.corners:
         context.check(f"bias cell supply current at {corner}", supply_current(context, dict(known, **cell), corner),
                       BIAS.supply_limit, "A")

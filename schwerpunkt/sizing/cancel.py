@@ -7,9 +7,9 @@ import math
 from ..kit import NMOS, PMOS
 from ..layout.primitives import MAX_FINGER_UM
 from .chain import replica_vsg
-from .conveyor import amplifier_nodes, amplifier_offset, idle_channel
+from .conveyor import idle_channel, input_vgs, mim, scaled_tail, vsg
 from .currents import gate_into, junction_drawn
-from .rules import SQRT2, Context, SizedDevice, mismatch_area, pick_worst, shape, snap_up
+from .rules import SQRT2, Context, SizedDevice, mismatch_area, pick_worst, snap_up
 
 
 def dummy_current(context: Context, corner: str, dummy: SizedDevice, vsg: float) -> float:
@@ -72,9 +72,9 @@ def cancel_delivered(context: Context, corner: str, devices: dict, vsg: float) -
     Mc's drain, and never less than that Mc's idle current."""
     vx = context.design.vx
     amp = devices["cancel_amp_input"]
-    nodes = amplifier_nodes(context, devices, corner, None, "cancel_amp_input")
+    nodes = cancel_nodes(context, devices, corner)
     needed = dummy_current(context, corner, devices["dummy"], vsg)
-    needed += gate_into(context, NMOS, corner, amp, nodes["tail"], nodes["drain"], vx)
+    needed += gate_into(context, NMOS, corner, amp, nodes["tail"], nodes["mirror"], vx)
     needed += junction_drawn(context, corner, devices["cancel_mc"], context.vmc - vx, "d")
     return max(needed, idle_channel(context, corner, devices["cancel_mc"]))
 
@@ -89,33 +89,43 @@ def cancel_spread(context: Context, corner: str, devices: dict, vsg: float) -> f
     copies = current * math.sqrt(copy.sigma_vt ** 2 / 2 + mc.sigma_vt ** 2) / slope
     step = 1e-3
     rate = (dummy_current(context, corner, devices["dummy"], vsg + step) - current) / step
-    offset = amplifier_offset(context, devices, "cancel_amp_input")
+    offset = cancel_amplifier_offset(context, devices)
     return 3 * math.hypot(copies, rate * offset)
 
 
+# the dummy's amplifier: one stage of flat gain, and a capacitor on dn
+
+CANCEL_BRANCH = 20e-9
+CANCEL_INPUT = (10.0, 2.0)
+CANCEL_MIRROR = (1.0, 2.0)
+CANCEL_CAPACITANCE = 1.95e-12
+
+
 def size_cancel_amplifier(context: Context, devices: dict) -> dict:
-    """Input pair of the dummy's amplifier. Its gate current on dn grows with
-    its area and its offset term falls with it, so we take the area where
-    their sum is least at ff and 85 C."""
-    spec, design = context.spec, context.design
-    vx = design.vx
-    vsg = replica_vsg(context, "ff_hot", devices["chain"], context.replica_current(spec.input_min))
-    current = dummy_current(context, "ff_hot", devices["dummy"], vsg)
-    rate = (dummy_current(context, "ff_hot", devices["dummy"], vsg + 1e-3) - current) / 1e-3
-    a_vt = context.pelgrom[NMOS].a_vt
-    best = None
-    # one segment only, because a stack's inner segments sit at the source and
-    # can offset the drain segment's gate current at one corner and not at another
-    for area in [1.25 ** step for step in range(0, 40)]:
-        w, l = shape(area, design.amplifier_squares)
-        if l > MAX_FINGER_UM:
-            break
-        probe = context.device("cancel_amp_input", NMOS, w, l, design.amplifier_tail / 2,
-                               "least gate current and offset on dn", body=True)
-        trial = dict(devices, cancel_amp_input=probe)
-        nodes = amplifier_nodes(context, trial, "ff_hot", None, "cancel_amp_input")
-        gate = abs(gate_into(context, NMOS, "ff_hot", probe, nodes["tail"], nodes["drain"], vx))
-        total = gate + 3 * abs(rate) * SQRT2 * a_vt / math.sqrt(probe.area)
-        if best is None or total < best[0]:
-            best = (total, probe)
-    return {"cancel_amp_input": best[1]}
+    """The dummy's node integrates its current, so the amplifier is a single
+    stage whose gain of about 25 comes from the output conductance on Mc's
+    gate, with no pole of its own below the loop's crossover. A capacitor on
+    dn keeps that crossover below the gate's pole where Mc carries most (the
+    study of the cancellation conveyor)."""
+    return {
+        "cancel_amp_input": context.device("cancel_amp_input", NMOS, *CANCEL_INPUT, CANCEL_BRANCH,
+                                           "weak inversion, flat gain into the gate", body=True),
+        "cancel_mirror": context.device("cancel_mirror", PMOS, *CANCEL_MIRROR, CANCEL_BRANCH,
+                                        "short mirror, its output conductance sets the gain"),
+        "cancel_tail": scaled_tail(context, "cancel_tail", devices["bias"], 2 * CANCEL_BRANCH),
+        "cancel_cap": mim("cancel_cap", CANCEL_CAPACITANCE, "crossover of the dummy's loop at ff, 0 C"),
+    }
+
+
+def cancel_nodes(context: Context, devices: dict, corner: str) -> dict:
+    """The common source of the pair and the mirror's diode node."""
+    return {"tail": context.design.vx - input_vgs(context, corner, devices["cancel_amp_input"]),
+            "mirror": context.spec.vdd - vsg(context, corner, devices["cancel_mirror"])}
+
+
+def cancel_amplifier_offset(context: Context, devices: dict) -> float:
+    """Sigma of the amplifier's input-referred offset in V at tt: the pair
+    and the mirror referred through the ratio of their gm/ID."""
+    amp, mirror = devices["cancel_amp_input"], devices["cancel_mirror"]
+    referred = mirror.sigma_vt * mirror.gm_over_id / amp.gm_over_id
+    return SQRT2 * math.hypot(amp.sigma_vt, referred)

@@ -19,8 +19,9 @@ def gate_drawn(context: Context, model: str, corner: str, device: SizedDevice, s
     sign = -1.0 if model == PMOS else 1.0
     drive_source, drive_drain = sign * (gate - source), sign * (gate - drain)
     width, length = device.w, device.l / device.series
+    drain_width, drain_length = (device.drain_w, device.drain_l) if device.drain_w else (width, length)
     return (-(0.5 * width * length * parts.area(drive_source) + width * parts.edge(drive_source)),
-            -(0.5 * width * length * parts.area(drive_drain) + width * parts.edge(drive_drain)))
+            -(0.5 * drain_width * drain_length * parts.area(drive_drain) + drain_width * parts.edge(drive_drain)))
 
 
 def gate_into(context: Context, model: str, corner: str, device: SizedDevice, source: float, drain: float,
@@ -47,10 +48,13 @@ def gate_into(context: Context, model: str, corner: str, device: SizedDevice, so
 def junction_drawn(context: Context, corner: str, device: SizedDevice, reverse: float, which: str = "d") -> float:
     """Current that a p+ diffusion of a pMOS draws from its node, at a reverse
     bias of its well over the node. A reverse-biased junction gives current,
-    so this is negative."""
+    so this is negative. A narrow drain segment is the whole drain."""
     table = context.tables.junction(PMOS, context.corners[corner])
     width = device.finger_w * device.fingers
     source_area, drain_area, source_perimeter, drain_perimeter = diffusion_geometry(width, device.fingers)
+    if which == "d" and device.drain_w:
+        _, drain_area, _, drain_perimeter = diffusion_geometry(device.drain_w, 1)
+        return table.current(drain_area, drain_perimeter, device.drain_w, reverse)
     if which == "d":
         return table.current(drain_area, drain_perimeter, width, reverse)
     return table.current(source_area, source_perimeter, width, reverse)

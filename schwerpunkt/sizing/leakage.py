@@ -10,7 +10,7 @@ import numpy as np
 from ..kit import NMOS, PMOS
 from .cancel import cancel_delivered, cancel_spread
 from .chain import replica_vsg
-from .conveyor import amplifier_nodes, idle_channel, mc_gate_voltage
+from .conveyor import idle_channel, mc_gate_voltage, ota_nodes, vsg
 from .currents import gate_drawn, gate_into, junction_drawn
 from .rules import Context, SizingError, pick_worst
 
@@ -73,14 +73,19 @@ def chain_terms(context: Context, corner: str, devices: dict, spot: int, vg: flo
 
 
 def end_terms(context: Context, corner: str, devices: dict, current: float | None) -> float:
-    """Currents drawn from one end node: the amplifier's input gate, Mc's gate at
-    its drain, and the junctions of Mc's drain and of the cancellation copy,
-    whose wells sit at vmc. An idle end (current None) has Mc's gate at the
-    top of the amplifier's output."""
+    """Currents drawn from one end node: the OTA's and the servo's input gates, Mc's gate at
+    its narrow drain segment, and the junctions of that segment and of the
+    cancellation copy, whose wells sit at vmc. An idle end (current None) has
+    Mc's gate at the pull-up's rail."""
     vx = context.design.vx
-    mc, amp = devices["mc"], devices["amp_input"]
-    nodes = amplifier_nodes(context, devices, corner, current)
-    total = gate_into(context, NMOS, corner, amp, nodes["tail"], nodes["drain"], vx)
+    mc, amp = devices["mc"], devices["ota_input"]
+    nodes = ota_nodes(context, devices, corner)
+    total = gate_into(context, NMOS, corner, amp, nodes["tail"], nodes["diode"], vx)
+
+    # the servo's pMOS input, its source a VSG above the end and its drain on a diode load
+    pair, load = devices["servo_pair"], devices["servo_load"]
+    total += gate_into(context, PMOS, corner, pair, vx + vsg(context, corner, pair),
+                       vsg(context, corner, load), vx)
     gate = mc_gate_voltage(context, corner, mc, current)
     total += gate_drawn(context, PMOS, corner, mc, context.vmc, vx, gate)[1]
     reverse = context.vmc - vx

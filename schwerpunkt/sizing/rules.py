@@ -26,7 +26,7 @@ class SizingError(RuntimeError):
 class Budget:
     """Sigma of each offset contributor, in percent of the output span."""
 
-    amplifier: float = 0.38
+    servo: float = 0.38
     chain: float = 0.21
     mc: float = 0.18
     translinear: float = 0.13
@@ -35,7 +35,7 @@ class Budget:
     target_3sigma: float = 1.5
 
     def total(self) -> float:
-        return math.sqrt(sum(value ** 2 for value in (self.amplifier, self.chain, self.mc, self.translinear,
+        return math.sqrt(sum(value ** 2 for value in (self.servo, self.chain, self.mc, self.translinear,
                                                       self.mirror, self.cancel)))
 
 
@@ -49,17 +49,11 @@ class Design:
     floor_ratio: float = 3.0
     diode_floor_ratio: float = 50.0
     leakage_limit: float = 20e-12
-    idle_drive: float = 0.2
+    idle_drive: float = 0.165
     narrow_width: float = 1.0
-    amplifier_tail: float = 200e-9
     strong_gm_over_id: float = 8.0
     tail_gm_over_id: float = 20.0
     saturation_ut: float = 4.0
-    load_share: float = 0.25
-    amplifier_squares: float = 10.0
-    load_squares: float = 2.0
-    second_length: float = 5.0
-    second_current: float = 100e-9
     start_ratio: float = 1.0
     budget: Budget = field(default_factory=Budget)
 
@@ -79,6 +73,8 @@ class SizedDevice:
     rule: str
     body: bool = False
     count: int = 1
+    drain_w: float = 0.0
+    drain_l: float = 0.0
 
     @property
     def finger_w(self) -> float:
@@ -91,6 +87,12 @@ class SizedDevice:
     @property
     def area(self) -> float:
         return self.w * self.l
+
+    @property
+    def squares(self) -> float:
+        """W/L of the whole device, a narrow drain segment included."""
+        resistance = self.l / self.w + (self.drain_l / self.drain_w if self.drain_w else 0.0)
+        return 1.0 / resistance
 
 
 @dataclass(frozen=True)
@@ -264,6 +266,15 @@ class Context:
                            gm_over_id=table.gm_over_id_at(per_square), vgs=table.drive_at(per_square),
                            sigma_vt=coefficient.a_vt / math.sqrt(finger_w * fingers * segment_l * series),
                            rule=rule, body=body)
+
+    def idle(self, name: str, model: str, w: float, l: float, rule: str) -> SizedDevice:
+        """A device that carries no DC current, so no table point applies."""
+        fingers, finger_w = split(w)
+        series, segment_l = split(l)
+        return SizedDevice(name=name, model=model, w=snap(finger_w * fingers), l=snap(segment_l * series),
+                           fingers=fingers, series=series, current=0.0, gm_over_id=0.0, vgs=0.0,
+                           sigma_vt=self.pelgrom[model].a_vt / math.sqrt(finger_w * fingers * segment_l * series),
+                           rule=rule)
 
     def share(self, name: str) -> float:
         """A contributor's share, scaled so that the whole budget meets the target exactly."""

@@ -13,13 +13,17 @@ from ..kit import NMOS, KitError, load_kit, load_pelgrom
 from .. import DATA, LIMITS
 from ..spec import PositionSensorSpec, SpecError, load_spec
 from ..tables import TableError, Tables
-from .bias import size_bias
-from .cancel import cancel_offset, size_cancel, size_cancel_amplifier
+from .bias import check_pull_up, size_bias, supply_current
+from .cancel import CANCEL_BRANCH, cancel_offset, size_cancel, size_cancel_amplifier
 from .chain import size_chain
-from .conveyor import amplifier_offset, check_amplifier, size_amplifier, size_mc
+from .conveyor import check_fast, fast_current, size_fast, size_mc
 from .leakage import check_leakage
 from .normalizer import size_normalizer
+from .servo import servo_current, servo_offset, size_servo
+
+CURRENT_TARGET = 1.8e-6
 from .rules import SQRT2, Context, Design, SizingError
+
 
 
 @dataclass(frozen=True)
@@ -28,6 +32,7 @@ class Sizing:
     checks: list
     offset: dict
     leakage: dict = field(default_factory=dict)
+    budget: dict = field(default_factory=dict)
 
     def unmet(self) -> list:
         return [check for check in self.checks if not check.met]
@@ -39,15 +44,33 @@ class Engine(Context):
         devices.update(size_chain(self))
         devices.update(size_mc(self))
         devices.update(size_normalizer(self, devices["mc"]))
+        devices.update(size_bias(self))
+        devices.update(size_servo(self, devices))
+        devices.update(size_fast(self, devices))
         devices.update(size_bias(self, devices))
-        devices.update(size_amplifier(self))
-        check_amplifier(self, devices)
+        check_fast(self, devices)
+        check_pull_up(self, devices)
         devices.update(size_cancel(self, devices))
         devices.update(size_cancel_amplifier(self, devices))
         leakage = check_leakage(self, devices)
         offset = self.offset(devices)
         self.check("offset three sigma", 3 * offset["total"], self.design.budget.target_3sigma, "%")
-        return Sizing(devices=devices, checks=list(self.checks), offset=offset, leakage=leakage)
+        budget = self.budget(devices)
+        self.check("core current budget at ff_hot and the largest input", budget["total"], CURRENT_TARGET, "A")
+        return Sizing(devices=devices, checks=list(self.checks), offset=offset, leakage=leakage, budget=budget)
+
+    def budget(self, devices: dict) -> dict:
+        """Supply current by branch at ff, 85 C and the largest input."""
+        values = {
+            "bias cell, with iref, the rails' feeds and the replica": supply_current(self, devices, "ff_hot"),
+            "normalizer tail": self.spec.ib,
+            "fast conveyor 1 with its pull-up": fast_current(self, devices),
+            "fast conveyor 2 with its pull-up": fast_current(self, devices),
+            "servo with its trim tail": servo_current(self, devices),
+            "cancellation conveyor": 2 * CANCEL_BRANCH,
+        }
+        values["total"] = sum(values.values())
+        return values
 
     def offset(self, devices: dict) -> dict:
         """Sigma of each contributor in percent of span, from the sizes as drawn."""
@@ -56,8 +79,8 @@ class Engine(Context):
         spread = math.hypot(mirror.gm_over_id * mirror.sigma_vt,
                             self.pelgrom[NMOS].a_beta / math.sqrt(mirror.area))
         values = {
-            "amplifier": (100 * self.alpha_least / spec.chain_devices * SQRT2 * amplifier_offset(self, devices) /
-                          thermal_voltage(0.0)),
+            "servo": (100 * self.alpha_least / spec.chain_devices * servo_offset(self, devices) /
+                      thermal_voltage(0.0)),
             "chain": 100 * self.chain_split * devices["chain"].sigma_vt / u,
             "mc": 100 * SQRT2 * devices["mc"].sigma_vt / (4 * u),
             "translinear": 100 * SQRT2 * devices["translinear"].sigma_vt / (4 * u),
@@ -100,6 +123,11 @@ def report(sizing: Sizing, command: str) -> str:
         lines += [f"   * - {corner}", f"     - {case.spot}"]
         lines += [f"     - {value * 1e12:.1f}" for value in (case.chain_gate, case.chain_junction, case.cancel,
                                                              case.ends, case.idle, case.net, case.spread)]
+    lines += ["", "Supply current by branch at ff, 85 C and the largest input, in nA (design target 1800 nA, "
+              "specification 2000 nA).", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Branch", "     - Current (nA)"]
+    for name, value in sizing.budget.items():
+        lines += [f"   * - {name}", f"     - {value * 1e9:.0f}"]
     lines += ["", "Checks:", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Check", "     - Value", "     - Limit", "     - Met"]
     for check in sizing.checks:

@@ -4,7 +4,7 @@ schwerpunkt generates current-mode centroid front ends for the IHP SG13G2 proces
 
 Devices are sized from gm/ID tables and Pelgrom's law, never from a simulation in the loop. `schwerpunkt.characterise` sweeps unit `sg13_lv_nmos` and `sg13_lv_pmos` devices at the specification's seven corners and writes the tables in `data/`. `schwerpunkt.sizing` sizes every device of the sensor from them, block by block, and writes `doc/sizing_report.rst`, and `schwerpunkt.opcheck` simulates the chain, both conveyors and the normalizer together, then the whole sensor in its own bias, and holds every node voltage and device current that the sizing predicts to ngspice, at four cases over the corners. The rules are explained in `doc/sizing.rst`. `schwerpunkt.model` is a numpy model of the chain and the ratio, written apart from the sizing, and tests hold it to the simulated core and, through the position bench, to the whole sensor at tt, 27 C at every input position; two planted faults in `tests/faults/` (a swapped I1 and I2, a halved Ib) must fail that test, and sign-off plants them to see that they do.
 
-Today the generator writes the whole sensor `psd` as a netlist (`views/psd.spice`: the chain, two conveyors, the normalizer, the cancellation of the chain's gate tunneling and the bias cell with the start-up path of the vg loop), and draws the chain cell `psd_chain` (19 pMOS between 20 nodes and the replica that sets their common gate `vg`, all in one n-well on its own pin `well`, which the bias drives from `vx`), with the size that the engine gives. The other cells' layouts and the whole sensor's layout follow. The benches `position` and `center` in `benches/` are ngspice decks with control scripts that sign-off runs on the schematic until the layout exists; they check every solve and end with an error on a bad one. Their figures, with the run that made them, are in the datasheet draft (`doc/datasheet.rst`), whose transfer-curve plot `python3 -m schwerpunkt.transfer_plot` draws from the position bench's run folders.
+Today the generator writes the whole sensor `psd` as a netlist (`views/psd.spice`: the chain, two fast conveyors, the precision servo that trims conveyor 2 to end 1, the normalizer, the cancellation of the chain's gate tunneling and the bias cell with the start-up path of the vg loop and the pull-up rail `vpu`; the conveyors, the servo and the rails are described in `doc/conveyor.rst`), and draws the chain cell `psd_chain` (19 pMOS between 20 nodes and the replica that sets their common gate `vg`, all in one n-well on its own pin `well`, which the bias drives from `vx`), with the size that the engine gives. The other cells' layouts and the whole sensor's layout follow. The benches `position` and `center` in `benches/` are ngspice decks with control scripts that sign-off runs on the schematic until the layout exists; they check every solve and end with an error on a bad one. Their figures, with the run that made them, are in the datasheet draft (`doc/datasheet.rst`), whose transfer-curve plot `python3 -m schwerpunkt.transfer_plot` draws from the position bench's run folders.
 
 ## Commands
 
@@ -28,6 +28,7 @@ A specification other than the default is given in TOML, for example `.venv/bin/
 | `make data` | Characterises the unit devices again into `data/`, with the ngspice runs in `build/characterise/` |
 | `make report` | Writes the sizing report `doc/sizing_report.rst` |
 | `make opcheck` | Compares the sizing with ngspice operating points, with the runs in `build/opcheck/`, and fails on a miss that is not a listed miss |
+| `make loopcheck` | Breaks each fast conveyor's loop at its follower's gate, the servo's at its output and the cancellation conveyor's at its input, on a copy of the sensor's netlist, and prints DC gain, unity-gain frequency and both margins at every corner, four inputs and 0 and 1 pF on every input, with the runs in `build/loopcheck/`. It fails on a point below 30 degrees or 6 dB or without an operating point that is not a listed miss, and on a listed one that holds its floor |
 | `make signoff` | Runs the sign-off below on a fresh build |
 | `make clean` | Removes `build/` |
 
@@ -39,7 +40,7 @@ Sign-off uses the command `signoff`, which the project needs installed beside ng
 
     signoff run signoff/psd.toml
 
-It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, prints that list and its own run time. On an 8-core machine it ends within the hour; on 2 cores the schematic benches of the whole sensor alone take longer than that (the CI time study in `studies/ci_time`).
+It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck`, `make loopcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, prints that list and its own run time. On an 8-core machine it ends within the hour; on 2 cores the schematic benches of the whole sensor alone take longer than that (the CI time study in `studies/ci_time`).
 
 ## Layout
 
