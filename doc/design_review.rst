@@ -449,8 +449,9 @@ Audit of the landed sizing
 --------------------------
 
 Each finding of the audit has a test that fails on the sizing as it had
-landed. All pass now but the input's VGS, a listed miss since the input
-device became a stack of two segments.
+landed. All pass now but two listed misses: the OTA input's VGS, whose 3.5 um
+length the tables do not hold, and the idle Mc's gate current at its 0.3 um
+drain segment.
 
 .. list-table::
    :header-rows: 1
@@ -471,3 +472,119 @@ device became a stack of two segments.
    * - opcheck cannot catch a wrong rule or a wrong bias.
      - ``tests/test_hand_checks.py::test_audit_5_opcheck_catches_a_factor_of_two``
 
+
+The fast conveyors and the servo
+--------------------------------
+
+The conveyor loop as first built was unstable, and the end nodes collected
+20 to 23 pA each from Mc's drain at 85 C. The changed plan's findings are
+covered as follows; the design is in ``doc/conveyor.rst``. Where a covering
+check fails today, the row says so, and the check is a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The five-transistor conveyor is unstable at all 18 points (-76 to
+       -127 degrees).
+     - serious
+     - A pMOS follower onto Mc's gate, the OTA's output the one compensated
+       node. A fixed RC reached 37.6 degrees at best over 42 points, so the
+       lead resistor is shunted by an nMOS that follows a copy of Mc's
+       current (the fast conveyor study: 47.0 degrees, 14.0 dB on its
+       bench).
+     - ``make loopcheck`` in CI at all seven corners. In the whole sensor 138
+       of 224 points hold the floor; the rest are listed (no operating
+       point, or 10 nA on node 20).
+   * - D2
+     - Mc's 10.3 um drain puts 20 to 23 pA into each end at 85 C.
+     - serious
+     - A narrow drain segment, its edge counted in the leakage rule.
+     - The sizing's leakage checks (41.5 to 94.6 pA at 85 C, a listed miss);
+       ``test_mc_starts_with_its_narrow_drain_segment_on_the_end``.
+   * - D5
+     - Mirrors sized for matching put poles into the crossover range.
+     - serious
+     - Small mirrors in the fast OTAs; the servo sets the end difference.
+     - ``make loopcheck``; the servo study's 40 samples (207 uV sigma).
+   * - D6
+     - The study's servo left +0.67 mV of systematic offset, needed 40 pF
+       and wound up at an idle end.
+     - serious
+     - Diode loads on both sides of the preamplifier, the mirror's gates
+       fed by a helper, a 5 pF integrator behind a hold switch, followers
+       onto both trim gates.
+     - The servo study: -131 to +37 uV systematic over seven corners and
+       four inputs; the whole sensor at 1 nA on node 5: -109 to +37 uV
+       (whole-sensor runs at seven corners, before the detector change).
+   * - R5
+     - The conveyor's mirrors reach the input at 0.5 to 0.8 of their VT
+       difference, 5 to 8 % offset at three sigma.
+     - serious
+     - The servo's pair, loads and trim path carry the end difference's share
+       (0.275 % sigma in the sizing's budget).
+     - ``test_offset_budget_meets_its_target``. The center bench does not
+       solve yet (listed), so the offset row has no new figure.
+   * - R6
+     - A segment that keeps Mc's L/W weighs a third of the stack.
+     - serious
+     - A wide, short segment. At the kit's least length it weighed 25 % at
+       ss, 0 C (its threshold rises), so it is 0.3 um long: 3.7 to 6.3 %.
+     - ``studies/drain_segment`` (three corners); the sizing counts 2.6
+       times the L/W share in Mc's sigma.
+   * - R8
+     - The branches took the core current to about 2.0 uA.
+     - serious
+     - A budget by branch in the sizing report at ff, 85 C and 10 nA: 1625 nA
+       against the 1800 nA target.
+     - ``test_current_budget_against_the_whole_sensor`` (1658 nA in ngspice
+       at ff, 85 C, 10 nA on node 5).
+   * - R10
+     - The servo's capacitor could not be 5 pF.
+     - serious
+     - A preamplifier of gain 7 before a transconductor of a fraction of a
+       nanoampere.
+     - ``make loopcheck`` (the servo loop); the servo study: crossover 52 to
+       68 Hz, 89 to 92 degrees.
+   * - R11
+     - With an end idle the servo winds up.
+     - serious
+     - An idle detector on both Mc gates opens a hold switch; a clamp at the
+       top of the trim window.
+     - Not shown: with 10 nA on node 20, conveyor 1 keeps a few picoamperes
+       and the detector does not hold (listed points of ``make loopcheck``);
+       no idle transient was run on the whole sensor.
+   * - R13
+     - The trim range covered 1.9 sigma.
+     - serious
+     - A 14 nA trim tail with 0.3 by 250 um trim devices.
+     - The servo study: -4.6 to +7.3 mV over three corners against 6.1 mV,
+       short at ss, 0 C and ff, 85 C. Not met.
+   * - N1
+     - The cancellation conveyor's two-stage amplifier oscillates: 443 mV
+       peak to peak on its Mc's gate at tt, 27 C, 10 nA on node 1.
+     - serious
+     - A single stage of flat gain and 1.95 pF on the dummy's node (the
+       cancellation conveyor study).
+     - The cancellation loop in ``make loopcheck``.
+   * - N2
+     - The benches refused a regulated end more than 1 mV from vx, while
+       each fast conveyor keeps its own offset of about a millivolt.
+     - moderate
+     - The benches refuse an end more than 10 mV from vx and two regulated
+       ends more than 1 mV apart.
+     - ``test_both_ends_just_inside_and_past_10_mv_from_vx`` and
+       ``test_the_ends_just_inside_and_past_1_mv_apart``.
+   * - N3
+     - With the detector's reference at 4 by 2 um, its threshold sat 30 mV
+       over the highest regulated Mc gate, and the first point at ff, 95 C
+       was not found.
+     - moderate
+     - The reference at 8 by 2 um.
+     - The whole sensor at seven corners, 1 nA on node 5, from 80 C.

@@ -602,8 +602,8 @@ def worst(points: list, key) -> Point:
 
 
 def describe(point: Point) -> str:
-    return (f"{point.loop} at {point.corner}, {point.state}, cpd {point.cpd * 1e12:g} pF, "
-            f"end current {point.end_current * 1e9:.3g} nA")
+    end = f", end current {point.end_current * 1e9:.3g} nA" if math.isfinite(point.end_current) else ""
+    return f"{point.loop} at {point.corner}, {point.state}, cpd {point.cpd * 1e12:g} pF{end}"
 
 
 def table(points: list) -> str:
@@ -623,14 +623,18 @@ def table(points: list) -> str:
 
 
 def summary(points: list) -> list:
+    """The lowest margins of each kind of loop over the points that solved."""
     lines = []
     for group in sorted({point.loop.rstrip("12") for point in points}):
         members = [point for point in points if point.loop.rstrip("12") == group]
-        phase, gain = worst(members, lambda item: item.lowest), worst(members, lambda item: item.gain)
-        lines.append(f"loopcheck: {group} loops, lowest phase margin "
-                     f"{phase.margins.lowest if phase.margins else math.nan:.1f} deg ({describe(phase)}), "
-                     f"lowest gain margin {gain.margins.gain if gain.margins else math.nan:.1f} dB "
-                     f"({describe(gain)})")
+        solved = [point for point in members if point.margins is not None]
+        if not solved:
+            lines.append(f"loopcheck: {group} loops, no point solved")
+            continue
+        phase, gain = worst(solved, lambda item: item.lowest), worst(solved, lambda item: item.gain)
+        lines.append(f"loopcheck: {group} loops, {len(solved)} of {len(members)} points solved, lowest phase margin "
+                     f"{phase.margins.lowest:.1f} deg ({describe(phase)}), lowest gain margin "
+                     f"{gain.margins.gain:.1f} dB ({describe(gain)})")
     return lines
 
 
