@@ -8,6 +8,20 @@ for light on node 1 to +100 nA for light on node 20. This draft holds the
 figures of the schematic. Nothing is drawn yet but the chain cell, so no row
 is measured after extraction, and every row of the specification stays open.
 
+The tables below were measured on the earlier conveyors, a two-stage
+amplifier onto Mc, which oscillate in time and have since been replaced by
+fast follower conveyors and a precision servo (``doc/conveyor.rst``). On the
+new conveyors the position and center benches find no first point of the
+whole sensor yet (the run of commit 33be4a8 voided them; see the list of
+misses), so these tables are kept as the last measured figures and are not
+figures of the circuit as it stands. The new circuit's own figures so far:
+its supply current is 1.66 uA at ff, 85 C and 1.69 uA at tt, 27 C with
+10 nA on node 5 (against 2 uA). Before the servo was added, the ends sat
+within 0.6 mV of vx with 1 nA on node 5 at all seven corners. With the servo
+(its detector's reference still at 4 by 2 um), end 2 sat between -109 and
++37 uV of end 1 at the five corners that solved from 95 C; the two fast
+corners did not solve from there. These are single runs, not benches.
+
 Ports
 -----
 

@@ -588,3 +588,61 @@ check fails today, the row says so, and the check is a listed miss.
      - moderate
      - The reference at 8 by 2 um.
      - The whole sensor at seven corners, 1 nA on node 5, from 80 C.
+
+The change above was then given, with the requirements and the plan, to one
+reviewer who had no part in it. Its findings are open: none is fixed yet, and
+each stands in the list of misses or in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - The trim reference moves 0.55 V over the corners (1.072 V at ss, 0 C,
+       0.522 V at ff, 85 C), so at ss, 0 C the trim follower clips at vdd:
+       the servo holds a conveyor-2 offset from -7 to +4 mV only, 2.6 to 3.3
+       sigma against 4; at 1.08 V about 1.3 sigma.
+     - serious at 1.08 V, moderate at 1.2 V
+     - Open. A trim reference that tracks the trim pair's own gate-source
+       voltage, referred to ground.
+     - The reviewer's offset sweeps of conveyor 2 at ss, 0 C (1.2 V and
+       1.08 V), tt, 27 C and ff, 85 C; not yet a test of the project's.
+   * - V2
+     - At an end position the held integrator settles at its leakage balance
+       near the clamp, beyond the trim window (+7.6 mV of trim at ff, 85 C,
+       10 nA on node 1). A move from there would leave 0.9 to 1.5 % of span
+       after 5 ms by a hand estimate, against 1 % for settled_final.
+     - serious
+     - Open. A clamp at the window's edge, or a hold with balanced leakage.
+     - The reviewer's operating points at ff, 85 C; the recovery is a hand
+       estimate. The step bench is not built yet.
+   * - V3
+     - With 10 nA on node 20 at ff, 85 C conveyor 1 keeps 37 pA with its gate
+       100 mV above vmc, right at the detector's threshold, and the hold sits
+       half-asserted (0.33 V); with 1 nA the ends end 4.09 mV apart.
+     - moderate
+     - Open. A detector with a rail-to-rail output and hysteresis, sensing the
+       gate against vpu less a margin.
+     - The listed points of ``make loopcheck`` with 10 nA on node 20; the
+       reviewer's operating points.
+   * - V4
+     - The two lead resistors take 3698 um2 in bodies alone (18.5 % of the
+       area row, beside 9366 um2 of gate), and rhigh spans 7.9 to 16 MOhm
+       over its corners and temperature; the loop check runs it typical.
+     - moderate
+     - Open. The loop check at the resistor's corners; a MOS resistor for the
+       fixed part of the zero.
+     - The reviewer's rhigh runs at five corners; the area row waits for the
+       layout.
+   * - V5
+     - Two DC sweeps at tt, 27 C landed with both ends 155 mV above vx, vmc
+       at 0.854 V and 1.13 uA from the supply, a state that was not checked
+       to be a real second one.
+     - not shown
+     - Open: to be run as a start-up transient once the solves converge.
+     - None yet; supply-ramp transients aborted at 46 us.
