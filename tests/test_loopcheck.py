@@ -19,7 +19,7 @@ def two_pole(gain: float, first: float, second: float) -> np.ndarray:
 
 
 def two_pole_margin(gain: float, first: float, second: float) -> float:
-    """Phase margin of the two-pole loop by hand: solve |T| = 1, then 180 less both poles' lag."""
+    """Phase margin of the two-pole loop from its formula: solve |T| = 1, then 180 less both poles' lag."""
     low, high = first, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)

@@ -8,7 +8,7 @@ import tempfile
 
 import numpy as np
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 HERE = os.path.dirname(os.path.abspath(__file__))
 SNAPSHOT = "/tmp/briefs/psd_snapshot.spice"
 RUN_ROOT = "/tmp/cancel_conveyor"

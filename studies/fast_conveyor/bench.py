@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 RUN_ROOT = "/tmp/fast_conveyor"
 
 CORNERS = [("tt", 27), ("tt", 0), ("tt", 85), ("ff", 0), ("ff", 85), ("ss", 0), ("ss", 85)]

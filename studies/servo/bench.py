@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import sys
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 RUN_ROOT = "/tmp/servo"
 NODES = 20
 CORNERS = {"tt27": ("tt", 27), "tt0": ("tt", 0), "tt85": ("tt", 85), "ff0": ("ff", 0),
