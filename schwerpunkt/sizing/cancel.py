@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 
 from ..kit import NMOS, PMOS
-from ..layout.primitives import MAX_FINGER_UM
 from .chain import replica_vsg
 from .conveyor import idle_channel, input_vgs, mim, scaled_tail, vsg
 from .currents import gate_into, junction_drawn

@@ -10,8 +10,8 @@ from dataclasses import dataclass
 from ..characterise import AMPLIFIER_SOURCE as BODY, thermal_voltage
 from ..kit import NMOS, PMOS, load_kit
 from .currents import gate_drawn, gate_into, junction_drawn
-from .rules import (LONG, SQRT2, Context, SizedDevice, SizingError, channel_drive, floor_squares,
-                    inversion_squares, mismatch_area, pick_worst, saturation_need, shape, snap, snap_up, split)
+from .rules import (LONG, Context, SizedDevice, SizingError, channel_drive, floor_squares, inversion_squares,
+                    mismatch_area, pick_worst, saturation_need, shape, snap, snap_up)
 
 MC_LENGTH = 30.0
 SURFACE = 0.8

@@ -6,7 +6,7 @@ import math
 
 from ..kit import NMOS, PMOS
 from .conveyor import mim, scaled_tail
-from .rules import SQRT2, Context, SizedDevice
+from .rules import SQRT2, Context
 
 # Shapes from the servo study (studies/servo), as W and L of the whole
 # device in um, and the current each carries at tt, 27 C. The local
@@ -71,7 +71,3 @@ def servo_offset(context: Context, devices: dict) -> float:
 def servo_current(context: Context, devices: dict) -> float:
     """Supply current of the servo with its feed and the trim tail."""
     return (LOCAL_CURRENT + 20e-9 + 40e-9 + 0.6e-9 + 2 * 5e-9 + 5e-9 + 5e-9 + 0.3e-9 + TRIM_TAIL)
-
-
-def servo_share(sizing_devices: dict) -> SizedDevice:
-    return sizing_devices["servo_pair"]
