@@ -11,7 +11,7 @@ else
 ENVIRONMENT_STAMP =
 endif
 
-.PHONY: all build views data report opcheck loopcheck test signoff clean
+.PHONY: all build views data report opcheck loopcheck restcheck test signoff clean
 
 all: build
 
@@ -41,6 +41,9 @@ opcheck: build
 
 loopcheck: build
 	$(PYTHON) -m schwerpunkt.loopcheck --sensor $(BUILD)/views/psd.spice --workers $(WORKERS) --runs $(BUILD)/loopcheck
+
+restcheck: build
+	$(PYTHON) -m schwerpunkt.restcheck --sensor $(BUILD)/views/psd.spice --workers $(WORKERS) --runs $(BUILD)/restcheck
 
 test: $(ENVIRONMENT_STAMP)
 	$(PYTHON) -m pytest -q

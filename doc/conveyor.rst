@@ -108,6 +108,15 @@ it. vpu sits 0.11 to 0.19 V above vmc over the corners and loads (sizing checks
 "vpu above vmc"). An idle Mc's gate stops at vpu. The pull-up reference is a
 pMOS diode on vpu at 25 nA.
 
+The follower's loop has two high-impedance nodes, the pass device's gate
+``vpux`` and ``vpu`` itself, so a ``cap_cmim`` from vpux to vdd (Ccomppu) makes
+vpux its dominant pole. The loop crosses near 1.6 times the follower's gm
+over that capacitance, the pass device adding its gain into vpu, and its
+second pole is the follower's own, at 336 to 530 kHz over the corners (the
+local loops study). The sizing puts the unity at tan(25 degrees) of 330 kHz
+where that is largest, which gives 0.71 pF and 65 to 69 degrees over the
+corners by the two-pole estimate (sizing checks "vpu loop phase margin").
+
 Servo (``psd_servo``)
 ---------------------
 
@@ -119,7 +128,19 @@ the two trim gates of conveyor 2. An idle detector compares both Mc gates with
 vmc (its reference device 8 / 2 um, so the threshold is about n UT ln 8 above
 vmc) and opens the hold switch while either gate is idle. A long pMOS clamps
 the integrator at the top of the trim window. The servo takes its own nMOS
-reference from a 20 nA copy of the normalizer's tail. The servo study gives
+reference from a 20 nA copy of the normalizer's tail.
+
+The transconductor's nMOS mirror takes its gate from a helper follower on
+m1, so that the tunneling of its long gates does not load m1. That helper
+loop (m1, the helper's source mg on the mirror gates, the mirror's drain
+back on m1) has its second pole at mg, at 47 kHz or more (the local loops
+study), and the mirror stacks add phase of their own near it. A
+``cap_cmim`` from m1 to vss (Chelper, 0.44 pF) puts the unity a decade under
+that pole with the whole transconductor tail in the mirror (sizing checks
+"helper loop"). The extra pole on m1 sits near 1 kHz, far above the servo's
+crossover.
+
+The servo study gives
 its figures: systematic end difference within 37 uV at 0 C and 27 C and -80
 to -131 uV at 85 C, 207 uV sigma over 40 samples at tt, 27 C, crossover 52 to
 68 Hz with 89 to 92 degrees.

@@ -646,3 +646,33 @@ each stands in the list of misses or in signoff/pending until it is.
      - not shown
      - Open: to be run as a start-up transient once the solves converge.
      - None yet; supply-ramp transients aborted at 46 us.
+
+Faults found in the built sensor after that review, each with its fix:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R22
+     - The vpu rail's flipped voltage follower had no compensation and
+       oscillated near 2 MHz at every corner, the output with it.
+     - serious
+     - Fixed. A MIM from the pass gate to vdd, sized at every corner.
+     - ``make loopcheck`` (vpu loop) and ``make restcheck`` (rest runs).
+   * - R23
+     - The servo's helper follower and its mirror formed a loop of their own
+       that oscillated at 20 to 60 kHz at five corners.
+     - serious
+     - Fixed. A MIM from m1 to vss, sized at every corner.
+     - ``make loopcheck`` (helper loop) and ``make restcheck`` (pulse runs).
+   * - R24
+     - The pending rows claimed the position rows unmeasured and the fast
+       loops' margins over more inputs than the loop check ran.
+     - minor
+     - Fixed in the rows and the list of misses.
+     - None: documents only.

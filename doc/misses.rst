@@ -72,16 +72,21 @@ a change, and they gate nothing until the part that they test is mended.
      - Start points from the sizing for every input state (the issue on
        solving and CI time)
    * - The listed points of ``make loopcheck``
-     - Of 224 loop points (7 corners, 4 inputs, 0 and 1 pF, 4 loops), 60 have
-       no operating point from 80, 95 or 60 C (15 states, mostly with end 2
-       idle), 25 fall below 30 degrees or 6 dB with 10 nA on node 20, where
+     - Of 462 loop points (7 corners, 6 loops, four inputs at 0 and 1 pF and
+       three without photodiode capacitance), 59 have no operating point at
+       the corner's temperature or from 80, 95 or 60 C (mostly with one end
+       idle). 25 fall below 30 degrees or 6 dB with 10 nA on node 20, where
        conveyor 1 idles but keeps a few picoamperes, so the idle detector does
-       not hold the servo, and one (conveyor 1, 0.95 nA, no photodiode
-       capacitance, ff, 0 C) has a gain margin below 6 dB. ``make
-       loopcheck`` prints them as listed misses and fails on any other point
-       below its floor and on a listed point that holds it.
+       not hold the servo. 25 fall below it with both conveyors carrying
+       several nanoamperes: both fast loops with 10 nA in the middle at every
+       corner but ff, 85 C, and with 10 nA on node 4, and the cancellation
+       loop at ff, 0 C in both states (8.7 degrees). One (conveyor 1, 0.95
+       nA, no photodiode capacitance, ff, 0 C) has a gain margin below 6 dB.
+       ``make loopcheck`` prints them as listed misses and fails on any other
+       point below its floor and on a listed point that holds it.
      - The idle detector's threshold against a conveyor that idles with its
-       own offset, and start points for the solves
+       own offset, the fast loops' compensation at both ends' full current,
+       and start points for the solves
    * - Sizing check ``pull-up saturated at the smallest end current at ff_hot``
      - At ff, 85 C and 53 pA the pull-up has 109 mV between vpu and Mc's gate
        against 145 mV (4 UT and its overdrive). It still gives about 97 % of

@@ -14,9 +14,10 @@ import numpy as np
 
 from . import LIMITS
 from .characterise import CharacteriseError, read_corners, run_ngspice
+from .circuits.bias import CELL as BIAS_CELL
 from .circuits.conveyor import CANCEL_CELL, CELL as CONVEYOR, FOLLOWER, OUTPUT
 from .circuits.sensor import CELL as SENSOR
-from .circuits.servo import OUTPUT as SERVO_OUTPUT
+from .circuits.servo import CELL as SERVO_CELL, OUTPUT as SERVO_OUTPUT
 from .kit import KitError, kit_root
 from .opcheck import START_TEMPS, OpcheckError, temperature_path
 from .spec import PositionSensorSpec, SpecError, load_spec
@@ -32,11 +33,20 @@ SWEEP = "dec 20 0.01 100meg"
 RUN_LIMIT = 600
 CAPACITANCES = (0.0, 1e-12)
 
+# Runs that start from a solved point skip gmin and source stepping: where
+# the plain iteration fails, ngspice goes straight to its transient
+# operating point, which takes seconds where the steppings took up to
+# twenty minutes. Every solution is checked against the solved one.
+OPTIONS = ".options gmin=1e-15 abstol=1e-13"
+RESTART_OPTIONS = OPTIONS + " gminsteps=0 srcsteps=0"
+
 # opened copy of the netlist: the broken cell, and the probe nets added to the top cell
 OPEN_CONVEYOR = f"{CONVEYOR}_open"
 FOLLOWER_GATE = "fgate"
 SERVO_LOAD = "trimload"
 CANCEL_SENSE = "sense"
+RAIL_SENSE = "passgate"
+HELPER_SENSE = "helpergate"
 PROBES = ("out1", "fgate1", "out2", "fgate2", SERVO_OUTPUT, SERVO_LOAD)
 
 
@@ -45,115 +55,153 @@ class LoopcheckError(RuntimeError):
 
 
 # Listed misses (the project's list of listed misses): points that fail the
-# floor today, by loop, corner, input node and cpd in pF. They are printed and
+# floor today, by loop, corner, input state and cpd in pF. They are printed and
 # gate nothing; any other failed point fails the run, and so does a listed
 # point that holds the floor, so that the list shrinks with every mend.
-NO_POINT = ("ngspice finds no first point of the whole sensor in this state from 80, 95 or 60 C, mostly with one "
-            "end idle and the servo's hold open")
+NO_POINT = ("ngspice finds no first point of the whole sensor in this state at the corner's temperature or from 80, "
+            "95 or 60 C, mostly with one end idle and the servo's hold open")
 IDLE_ONE = ("10 nA on node 20: conveyor 1 idles but keeps a few picoamperes, so the detector does not hold the "
             "servo, and the servo, conveyor 2 at 10 nA and conveyor 1 lose their margins together")
 GAIN_COLD = "0.95 nA without photodiode capacitance at ff, 0 C: the gain margin is below 6 dB"
+BOTH_CARRY = ("both conveyors carry several nanoamperes (10 nA in the middle or on node 4): the fast loops fall below "
+              "the floor together, and at ff, 0 C the cancellation loop with them")
 LISTED_POINTS = {
-    ('cancel', 'ff_cold', 19, 0): NO_POINT,
-    ('cancel', 'ff_cold', 19, 1): NO_POINT,
-    ('cancel', 'ff_hot', 19, 0): NO_POINT,
-    ('cancel', 'ss_cold', 1, 0): NO_POINT,
-    ('cancel', 'ss_cold', 1, 1): NO_POINT,
-    ('cancel', 'ss_cold', 20, 0): NO_POINT,
-    ('cancel', 'ss_cold', 20, 1): NO_POINT,
-    ('cancel', 'ss_hot', 1, 1): NO_POINT,
-    ('cancel', 'ss_hot', 20, 1): NO_POINT,
-    ('cancel', 'tt', 1, 0): NO_POINT,
-    ('cancel', 'tt', 1, 1): NO_POINT,
-    ('cancel', 'tt_cold', 1, 0): NO_POINT,
-    ('cancel', 'tt_cold', 1, 1): NO_POINT,
-    ('cancel', 'tt_hot', 1, 0): NO_POINT,
-    ('cancel', 'tt_hot', 1, 1): NO_POINT,
-    ('conveyor1', 'ff_cold', 2, 0): GAIN_COLD,
-    ('conveyor1', 'ff_cold', 19, 0): NO_POINT,
-    ('conveyor1', 'ff_cold', 19, 1): NO_POINT,
-    ('conveyor1', 'ff_cold', 20, 0): IDLE_ONE,
-    ('conveyor1', 'ff_cold', 20, 1): IDLE_ONE,
-    ('conveyor1', 'ff_hot', 19, 0): NO_POINT,
-    ('conveyor1', 'ff_hot', 20, 0): IDLE_ONE,
-    ('conveyor1', 'ff_hot', 20, 1): IDLE_ONE,
-    ('conveyor1', 'ss_cold', 1, 0): NO_POINT,
-    ('conveyor1', 'ss_cold', 1, 1): NO_POINT,
-    ('conveyor1', 'ss_cold', 20, 0): NO_POINT,
-    ('conveyor1', 'ss_cold', 20, 1): NO_POINT,
-    ('conveyor1', 'ss_hot', 1, 1): NO_POINT,
-    ('conveyor1', 'ss_hot', 20, 0): IDLE_ONE,
-    ('conveyor1', 'ss_hot', 20, 1): NO_POINT,
-    ('conveyor1', 'tt', 1, 0): NO_POINT,
-    ('conveyor1', 'tt', 1, 1): NO_POINT,
-    ('conveyor1', 'tt', 20, 1): IDLE_ONE,
-    ('conveyor1', 'tt_cold', 1, 0): NO_POINT,
-    ('conveyor1', 'tt_cold', 1, 1): NO_POINT,
-    ('conveyor1', 'tt_cold', 20, 0): IDLE_ONE,
-    ('conveyor1', 'tt_hot', 1, 0): NO_POINT,
-    ('conveyor1', 'tt_hot', 1, 1): NO_POINT,
-    ('conveyor1', 'tt_hot', 20, 0): IDLE_ONE,
-    ('conveyor1', 'tt_hot', 20, 1): IDLE_ONE,
-    ('conveyor2', 'ff_cold', 19, 0): NO_POINT,
-    ('conveyor2', 'ff_cold', 19, 1): NO_POINT,
-    ('conveyor2', 'ff_cold', 20, 0): IDLE_ONE,
-    ('conveyor2', 'ff_cold', 20, 1): IDLE_ONE,
-    ('conveyor2', 'ff_hot', 19, 0): NO_POINT,
-    ('conveyor2', 'ff_hot', 20, 0): IDLE_ONE,
-    ('conveyor2', 'ss_cold', 1, 0): NO_POINT,
-    ('conveyor2', 'ss_cold', 1, 1): NO_POINT,
-    ('conveyor2', 'ss_cold', 20, 0): NO_POINT,
-    ('conveyor2', 'ss_cold', 20, 1): NO_POINT,
-    ('conveyor2', 'ss_hot', 1, 1): NO_POINT,
-    ('conveyor2', 'ss_hot', 20, 0): IDLE_ONE,
-    ('conveyor2', 'ss_hot', 20, 1): NO_POINT,
-    ('conveyor2', 'tt', 1, 0): NO_POINT,
-    ('conveyor2', 'tt', 1, 1): NO_POINT,
-    ('conveyor2', 'tt', 20, 0): IDLE_ONE,
-    ('conveyor2', 'tt', 20, 1): IDLE_ONE,
-    ('conveyor2', 'tt_cold', 1, 0): NO_POINT,
-    ('conveyor2', 'tt_cold', 1, 1): NO_POINT,
-    ('conveyor2', 'tt_cold', 20, 0): IDLE_ONE,
-    ('conveyor2', 'tt_cold', 20, 1): IDLE_ONE,
-    ('conveyor2', 'tt_hot', 1, 0): NO_POINT,
-    ('conveyor2', 'tt_hot', 1, 1): NO_POINT,
-    ('conveyor2', 'tt_hot', 20, 0): IDLE_ONE,
-    ('servo', 'ff_cold', 19, 0): NO_POINT,
-    ('servo', 'ff_cold', 19, 1): NO_POINT,
-    ('servo', 'ff_cold', 20, 1): IDLE_ONE,
-    ('servo', 'ff_hot', 19, 0): NO_POINT,
-    ('servo', 'ff_hot', 20, 0): IDLE_ONE,
-    ('servo', 'ff_hot', 20, 1): IDLE_ONE,
-    ('servo', 'ss_cold', 1, 0): NO_POINT,
-    ('servo', 'ss_cold', 1, 1): NO_POINT,
-    ('servo', 'ss_cold', 20, 0): NO_POINT,
-    ('servo', 'ss_cold', 20, 1): NO_POINT,
-    ('servo', 'ss_hot', 1, 1): NO_POINT,
-    ('servo', 'ss_hot', 20, 0): IDLE_ONE,
-    ('servo', 'ss_hot', 20, 1): NO_POINT,
-    ('servo', 'tt', 1, 0): NO_POINT,
-    ('servo', 'tt', 1, 1): NO_POINT,
-    ('servo', 'tt', 20, 1): IDLE_ONE,
-    ('servo', 'tt_cold', 1, 0): NO_POINT,
-    ('servo', 'tt_cold', 1, 1): NO_POINT,
-    ('servo', 'tt_hot', 1, 0): NO_POINT,
-    ('servo', 'tt_hot', 1, 1): NO_POINT,
-    ('servo', 'tt_hot', 20, 0): IDLE_ONE,
-    ('servo', 'tt_hot', 20, 1): IDLE_ONE,
+    ('conveyor1', 'ff_cold', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor1', 'ff_cold', '2', 0): GAIN_COLD,
+    ('conveyor1', 'ff_cold', '20', 0): IDLE_ONE,
+    ('conveyor1', 'ff_cold', '20', 1): IDLE_ONE,
+    ('conveyor1', 'ff_cold', '4', 0): BOTH_CARRY,
+    ('conveyor1', 'ff_hot', '20', 0): IDLE_ONE,
+    ('conveyor1', 'ff_hot', '20', 1): IDLE_ONE,
+    ('conveyor1', 'ff_hot', '4', 0): BOTH_CARRY,
+    ('conveyor1', 'ss_cold', '1', 0): NO_POINT,
+    ('conveyor1', 'ss_cold', '1', 1): NO_POINT,
+    ('conveyor1', 'ss_cold', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor1', 'ss_cold', '20', 0): NO_POINT,
+    ('conveyor1', 'ss_cold', '20', 1): NO_POINT,
+    ('conveyor1', 'ss_cold', '4', 0): BOTH_CARRY,
+    ('conveyor1', 'ss_hot', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor1', 'ss_hot', '20', 0): IDLE_ONE,
+    ('conveyor1', 'ss_hot', '20', 1): NO_POINT,
+    ('conveyor1', 'ss_hot', '4', 0): BOTH_CARRY,
+    ('conveyor1', 'tt', '1', 0): NO_POINT,
+    ('conveyor1', 'tt', '1', 1): NO_POINT,
+    ('conveyor1', 'tt', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor1', 'tt', '20', 1): IDLE_ONE,
+    ('conveyor1', 'tt', '4', 0): BOTH_CARRY,
+    ('conveyor1', 'tt_cold', '1', 0): NO_POINT,
+    ('conveyor1', 'tt_cold', '1', 1): NO_POINT,
+    ('conveyor1', 'tt_cold', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor1', 'tt_cold', '20', 0): IDLE_ONE,
+    ('conveyor1', 'tt_cold', '4', 0): BOTH_CARRY,
+    ('conveyor1', 'tt_hot', '1', 0): NO_POINT,
+    ('conveyor1', 'tt_hot', '1', 1): NO_POINT,
+    ('conveyor1', 'tt_hot', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor1', 'tt_hot', '20', 0): IDLE_ONE,
+    ('conveyor1', 'tt_hot', '20', 1): IDLE_ONE,
+    ('conveyor1', 'tt_hot', '4', 0): BOTH_CARRY,
+    ('conveyor2', 'ff_cold', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor2', 'ff_cold', '19', 0): NO_POINT,
+    ('conveyor2', 'ff_cold', '20', 0): IDLE_ONE,
+    ('conveyor2', 'ff_cold', '20', 1): IDLE_ONE,
+    ('conveyor2', 'ff_cold', '4', 0): BOTH_CARRY,
+    ('conveyor2', 'ff_hot', '20', 0): IDLE_ONE,
+    ('conveyor2', 'ss_cold', '1', 1): NO_POINT,
+    ('conveyor2', 'ss_cold', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor2', 'ss_cold', '20', 0): NO_POINT,
+    ('conveyor2', 'ss_cold', '20', 1): NO_POINT,
+    ('conveyor2', 'ss_cold', '4', 0): BOTH_CARRY,
+    ('conveyor2', 'ss_hot', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor2', 'ss_hot', '20', 0): IDLE_ONE,
+    ('conveyor2', 'ss_hot', '20', 1): NO_POINT,
+    ('conveyor2', 'tt', '1', 0): NO_POINT,
+    ('conveyor2', 'tt', '1', 1): NO_POINT,
+    ('conveyor2', 'tt', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor2', 'tt', '20', 0): IDLE_ONE,
+    ('conveyor2', 'tt', '20', 1): IDLE_ONE,
+    ('conveyor2', 'tt', '4', 0): BOTH_CARRY,
+    ('conveyor2', 'tt_cold', '1', 0): NO_POINT,
+    ('conveyor2', 'tt_cold', '1', 1): NO_POINT,
+    ('conveyor2', 'tt_cold', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor2', 'tt_cold', '20', 0): IDLE_ONE,
+    ('conveyor2', 'tt_cold', '20', 1): IDLE_ONE,
+    ('conveyor2', 'tt_cold', '4', 0): BOTH_CARRY,
+    ('conveyor2', 'tt_hot', '1', 0): NO_POINT,
+    ('conveyor2', 'tt_hot', '1', 1): NO_POINT,
+    ('conveyor2', 'tt_hot', '10+11 most', 0): BOTH_CARRY,
+    ('conveyor2', 'tt_hot', '20', 0): IDLE_ONE,
+    ('servo', 'ff_cold', '20', 1): IDLE_ONE,
+    ('servo', 'ff_hot', '20', 0): IDLE_ONE,
+    ('servo', 'ff_hot', '20', 1): IDLE_ONE,
+    ('servo', 'ss_cold', '1', 1): NO_POINT,
+    ('servo', 'ss_cold', '20', 0): NO_POINT,
+    ('servo', 'ss_cold', '20', 1): NO_POINT,
+    ('servo', 'ss_hot', '20', 0): IDLE_ONE,
+    ('servo', 'ss_hot', '20', 1): NO_POINT,
+    ('servo', 'tt', '1', 0): NO_POINT,
+    ('servo', 'tt', '1', 1): NO_POINT,
+    ('servo', 'tt', '20', 1): IDLE_ONE,
+    ('servo', 'tt_cold', '1', 0): NO_POINT,
+    ('servo', 'tt_cold', '1', 1): NO_POINT,
+    ('servo', 'tt_hot', '1', 0): NO_POINT,
+    ('servo', 'tt_hot', '1', 1): NO_POINT,
+    ('servo', 'tt_hot', '20', 0): IDLE_ONE,
+    ('servo', 'tt_hot', '20', 1): IDLE_ONE,
+    ('cancel', 'ff_cold', '10+11 most', 0): BOTH_CARRY,
+    ('cancel', 'ff_cold', '4', 0): BOTH_CARRY,
+    ('cancel', 'ss_cold', '1', 1): NO_POINT,
+    ('cancel', 'ss_cold', '20', 0): NO_POINT,
+    ('cancel', 'ss_cold', '20', 1): NO_POINT,
+    ('cancel', 'tt', '1', 0): NO_POINT,
+    ('cancel', 'tt', '1', 1): NO_POINT,
+    ('cancel', 'tt_cold', '1', 0): NO_POINT,
+    ('cancel', 'tt_cold', '1', 1): NO_POINT,
+    ('cancel', 'tt_hot', '1', 0): NO_POINT,
+    ('cancel', 'tt_hot', '1', 1): NO_POINT,
+    ('vpu', 'ss_cold', '1', 1): NO_POINT,
+    ('vpu', 'ss_cold', '20', 0): NO_POINT,
+    ('vpu', 'ss_cold', '20', 1): NO_POINT,
+    ('vpu', 'tt', '1', 0): NO_POINT,
+    ('vpu', 'tt', '1', 1): NO_POINT,
+    ('vpu', 'tt_cold', '1', 0): NO_POINT,
+    ('vpu', 'tt_cold', '1', 1): NO_POINT,
+    ('vpu', 'tt_hot', '1', 0): NO_POINT,
+    ('vpu', 'tt_hot', '1', 1): NO_POINT,
+    ('helper', 'ss_cold', '1', 1): NO_POINT,
+    ('helper', 'ss_cold', '20', 0): NO_POINT,
+    ('helper', 'ss_cold', '20', 1): NO_POINT,
+    ('helper', 'tt', '1', 0): NO_POINT,
+    ('helper', 'tt', '1', 1): NO_POINT,
+    ('helper', 'tt_cold', '1', 0): NO_POINT,
+    ('helper', 'tt_cold', '1', 1): NO_POINT,
+    ('helper', 'tt_hot', '1', 0): NO_POINT,
+    ('helper', 'tt_hot', '1', 1): NO_POINT,
 }
+
+
+@dataclass(frozen=True)
+class Cut:
+    """A device's gate moved off a net of its cell onto a sense net, with the
+    injection sources between the two inside the cell."""
+
+    cell: str
+    device: str
+    net: str
+    sense: str
 
 
 @dataclass(frozen=True)
 class Loop:
     """A loop broken between its driver and load nets. A loop cut at the top
     cell has its injection sources in the deck; one cut inside a cell has
-    them there, named by their path."""
+    them there, named by the instance path."""
 
     name: str
     driver: str
     load: str
     end: str | None = None
     inside: str = ""
+    cut: Cut | None = None
 
     @property
     def voltage_source(self) -> str:
@@ -166,11 +214,12 @@ class Loop:
 
 @dataclass(frozen=True)
 class State:
-    """An input, and the end current it gives each conveyor."""
+    """Input currents by node, and the key that the list of misses uses."""
 
     name: str
-    node: int
-    current: float
+    key: str
+    inputs: tuple
+    capacitances: tuple = CAPACITANCES
 
 
 @dataclass
@@ -196,11 +245,11 @@ class Point:
     end_current: float
     margins: Margins | None = None
     problem: str = ""
-    node: int = 0
+    state_key: str = ""
 
     @property
     def key(self) -> tuple:
-        return (self.loop, self.corner, self.node, round(self.cpd * 1e12))
+        return (self.loop, self.corner, self.state_key, round(self.cpd * 1e12))
 
     @property
     def failed(self) -> bool:
@@ -215,32 +264,52 @@ class Point:
         return bool(self.margins.lowest < PHASE_TARGET or self.margins.gain < GAIN_TARGET)
 
 
+def inside_loop(name: str, path: str, driver: str, cut: Cut) -> Loop:
+    return Loop(name, driver, f"{path}.{cut.sense}", inside=path, cut=cut)
+
+
 def loops(spec: PositionSensorSpec) -> tuple:
+    """Both fast loops at the follower's gate, the servo at its output, and
+    inside their cells the cancellation loop at its input, the vpu rail at
+    its pass device's gate and the servo's mirror at its helper's gate."""
     last = f"in{spec.nodes}"
     return (Loop("conveyor1", "out1", "fgate1", "in1"), Loop("conveyor2", "out2", "fgate2", last),
             Loop("servo", SERVO_OUTPUT, SERVO_LOAD),
-            Loop("cancel", "xpsd.xcancel.dn", f"xpsd.xcancel.xconveyor.{CANCEL_SENSE}", inside="xpsd.xcancel.xconveyor"))
+            inside_loop("cancel", "xpsd.xcancel.xconveyor", "xpsd.xcancel.dn",
+                        Cut(CANCEL_CELL, "Mina", "end", CANCEL_SENSE)),
+            inside_loop("vpu", "xpsd.xbias", "xpsd.xbias.vpux", Cut(BIAS_CELL, "Mpasspu", "vpux", RAIL_SENSE)),
+            inside_loop("helper", "xpsd.xservo", "xpsd.xservo.m1", Cut(SERVO_CELL, "Mhelper", "m1", HELPER_SENSE)))
 
 
 def states(spec: PositionSensorSpec) -> tuple:
     """Inputs that give each conveyor an end current of 0, the smallest, the
-    largest of a light input and the largest of all."""
+    largest of a light input and the largest of all, then the light in the
+    middle, where both conveyors carry alike, and the heaviest near end 1.
+    The last three run without photodiode capacitance alone, to hold the
+    check's run time."""
     least, most = spec.input_min, spec.input_max
-    return (State("least input next to end 20", spec.nodes - 1, least),
-            State("least input next to end 1", 2, least),
-            State("most input on end 1", 1, most),
-            State(f"most input on end {spec.nodes}", spec.nodes, most))
+    middle = spec.nodes // 2
+    near = max(2, spec.nodes // 5)
+    return (State("least input next to end 20", str(spec.nodes - 1), ((spec.nodes - 1, least),)),
+            State("least input next to end 1", "2", ((2, least),)),
+            State("most input on end 1", "1", ((1, most),)),
+            State(f"most input on end {spec.nodes}", str(spec.nodes), ((spec.nodes, most),)),
+            State("least input in the middle", f"{middle}+{middle + 1} least",
+                  ((middle, least / 2), (middle + 1, least / 2)), (0.0,)),
+            State("most input in the middle", f"{middle}+{middle + 1} most",
+                  ((middle, most / 2), (middle + 1, most / 2)), (0.0,)),
+            State(f"most input on node {near}", str(near), ((near, most),), (0.0,)))
 
 
 def end_current(spec: PositionSensorSpec, state: State, loop: Loop) -> float:
     """Current that the conveyor of a loop gives its end with an ideal chain;
-    none for the servo, which has no end of its own."""
-    share = (spec.nodes - state.node) / (spec.nodes - 1)
+    none for a loop without an end of its own."""
     if loop.end is None:
         return math.nan
+    first = sum(current * (spec.nodes - node) / (spec.nodes - 1) for node, current in state.inputs)
     if loop.end == "in1":
-        return state.current * share
-    return state.current * (1 - share)
+        return first
+    return sum(current for _, current in state.inputs) - first
 
 
 # the opened netlist
@@ -278,19 +347,10 @@ def open_netlist(text: str, spec: PositionSensorSpec) -> str:
     lines = [f".subckt {OPEN_CONVEYOR} {' '.join(ports + [OUTPUT, FOLLOWER_GATE])}"] + opened
     lines.append(f".ends {OPEN_CONVEYOR}")
 
-    # the cancellation conveyor: its input gate cut off its node, the sources inside
-    if CANCEL_CELL not in cells:
-        raise LoopcheckError(f"the netlist has no {CANCEL_CELL}")
-    cancel_ports, cancel_body = cells[CANCEL_CELL]
-    inputs = [line for line in cancel_body if line.split()[0].lower() == "xmina"]
-    if len(inputs) != 1 or inputs[0].split()[2] != "end":
-        raise LoopcheckError(f"{CANCEL_CELL} has no single Mina with its gate on end")
-    cut = [" ".join(line.split()[:2] + [CANCEL_SENSE] + line.split()[3:]) if line in inputs else line
-           for line in cancel_body]
-    cut += [f"Vinj {CANCEL_SENSE} end dc 0 ac 0", f"Iinj 0 {CANCEL_SENSE} dc 0 ac 0"]
-    text = re.sub(rf"^\.subckt\s+{CANCEL_CELL}\b.*?^\.ends\b[^\n]*$",
-                  lambda _: "\n".join([f".subckt {CANCEL_CELL} {' '.join(cancel_ports)}"] + cut +
-                                      [f".ends {CANCEL_CELL}"]), text, count=1, flags=re.M | re.S | re.I)
+    # loops cut inside their cells, the sources placed there
+    for loop in loops(spec):
+        if loop.cut:
+            text = cut_inside(text, cells, loop.cut)
 
     # top cell: both conveyors opened, their nets brought out
     top_ports, top_body = cells[SENSOR]
@@ -316,6 +376,25 @@ def open_netlist(text: str, spec: PositionSensorSpec) -> str:
             "\n".join(top) + f"\n.ends {SENSOR}\n")
 
 
+def cut_inside(text: str, cells: dict, cut: Cut) -> str:
+    """The netlist with every segment of a device's gate moved from its net
+    onto the sense net of the cut, and the two injection sources between
+    them, inside the device's cell."""
+    if cut.cell not in cells:
+        raise LoopcheckError(f"the netlist has no {cut.cell}")
+    ports, body = cells[cut.cell]
+    pattern = re.compile(rf"x{re.escape(cut.device.lower())}(_\d+)?")
+    segments = [line for line in body if pattern.fullmatch(line.split()[0].lower())]
+    if not segments or any(line.split()[2] != cut.net for line in segments):
+        raise LoopcheckError(f"{cut.cell} has no {cut.device} with its gate on {cut.net}")
+    body = [" ".join(line.split()[:2] + [cut.sense] + line.split()[3:]) if line in segments else line
+            for line in body]
+    body += [f"Vinj {cut.sense} {cut.net} dc 0 ac 0", f"Iinj 0 {cut.sense} dc 0 ac 0"]
+    return re.sub(rf"^\.subckt\s+{cut.cell}\b.*?^\.ends\b[^\n]*$",
+                  lambda _: "\n".join([f".subckt {cut.cell} {' '.join(ports)}"] + body + [f".ends {cut.cell}"]),
+                  text, count=1, flags=re.M | re.S | re.I)
+
+
 # decks
 
 def corner_lines(corner) -> list:
@@ -326,8 +405,8 @@ def bench_lines(spec: PositionSensorSpec, state: State, cpd: float, netlist: str
     nodes = " ".join(f"in{index}" for index in range(1, spec.nodes + 1))
     extra = " " + " ".join(PROBES) if probes else ""
     lines = [f".include {netlist}", f"Vdd vdd 0 {spec.vdd:g}", "Vss vss 0 0", f"Iref vdd iref {spec.iref:g}",
-             "Vout iout 0 0.6", f"Xpsd {nodes} iref iout vdd vss{extra} {SENSOR}",
-             f"Iin in{state.node} 0 {state.current:g}"]
+             "Vout iout 0 0.6", f"Xpsd {nodes} iref iout vdd vss{extra} {SENSOR}"]
+    lines += [f"Iin{node} in{node} 0 {current:g}" for node, current in state.inputs]
     if cpd:
         lines += [f"Cpd{index} in{index} 0 {cpd:g}" for index in range(1, spec.nodes + 1)]
     return lines
@@ -345,14 +424,17 @@ def injection_lines(broken: tuple) -> list:
 
 
 def path_deck(spec: PositionSensorSpec, corner, state: State, cpd: float, netlist: str, broken: tuple,
-              start: float) -> str:
+              start: float | None, probes: bool = True) -> str:
     """The operating point, solved at a start temperature and followed to
-    the corner's, every node voltage written at the last point."""
-    lines = [f"* loop check operating point at {corner.name}"] + corner_lines(corner)
-    lines += bench_lines(spec, state, cpd, netlist, probes=True) + injection_lines(broken)
-    lines += [".options gmin=1e-15 abstol=1e-13", ".control", "set num_threads=1", "set wr_vecnames",
-              "set wr_singlescale", "optran 1 0 1 0 0 0", temperature_path(corner, start), "wrdata path.txt all", "quit",
-              ".endc", ".end"]
+    the corner's, or solved at the corner's own (start None), every node
+    voltage written at the last point. The path skips ngspice's plain Newton
+    iteration at its first point (optran), which the direct solve keeps."""
+    sweep = f"dc temp {corner.temp:g} {corner.temp:g} 1" if start is None else temperature_path(corner, start)
+    newton = [] if start is None else ["optran 1 0 1 0 0 0"]
+    lines = [f"* operating point at {corner.name}"] + corner_lines(corner)
+    lines += bench_lines(spec, state, cpd, netlist, probes) + injection_lines(broken)
+    lines += [OPTIONS, ".control", "set num_threads=1", "set wr_vecnames",
+              "set wr_singlescale"] + newton + [sweep, "wrdata path.txt all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -384,8 +466,7 @@ def ac_deck(spec: PositionSensorSpec, corner, state: State, cpd: float, netlist:
     lines = [f"* loop check at {corner.name}"] + corner_lines(corner) + [f".temp {corner.temp:g}"]
     lines += bench_lines(spec, state, cpd, netlist, probes=True) + injection_lines(broken)
     lines += [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
-    lines += [".options gmin=1e-15 abstol=1e-13", ".control", "set num_threads=1", "set wr_vecnames",
-              "set wr_singlescale", "op"]
+    lines += [RESTART_OPTIONS, ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "op"]
     lines += [f"print v({name})" for name in watched(spec)] + ["print i(vdd)"]
     for loop in broken:
         voltage, current = loop.voltage_source, loop.current_source
@@ -525,19 +606,31 @@ def check_operating_point(spec: PositionSensorSpec, text: str, start: dict, regu
 # the whole check
 
 def solve_path(spec: PositionSensorSpec, corner, state: State, cpd: float, netlist: Path, broken: tuple,
-               root: Path, folder: Path) -> dict:
-    """Node voltages at the corner from the first start temperature whose
-    path ngspice solves. ngspice finds the first point of the whole sensor
-    at some temperatures and not at others, and which ones differ between
-    the corners, so each start is tried in turn."""
+               root: Path, folder: Path, regulated: list, probes: bool = True) -> dict:
+    """Node voltages at the corner from the first start whose solution holds
+    every regulated end within END_WINDOW of vx: the corner's own
+    temperature, then each path start in turn. ngspice finds the first point
+    of the whole sensor at some temperatures and not at others, and which
+    ones differ between the corners and the inputs."""
     failures = []
-    for start in START_TEMPS:
-        where = folder / f"path_{start:g}"
+    for start in (None,) + tuple(START_TEMPS):
+        where = folder / ("direct" if start is None else f"path_{start:g}")
+        label = "at the corner" if start is None else f"from {start:g} C"
         try:
-            run_ngspice(path_deck(spec, corner, state, cpd, str(netlist), broken, start), where, root, RUN_LIMIT)
-            return nodesets(where / "path.txt")
-        except CharacteriseError as error:
-            failures.append(f"from {start:g} C: {error}")
+            run_ngspice(path_deck(spec, corner, state, cpd, str(netlist), broken, start, probes), where, root,
+                        RUN_LIMIT)
+            values = nodesets(where / "path.txt")
+        except (CharacteriseError, LoopcheckError) as error:
+            failures.append(f"{label}: {error}")
+            continue
+        missing = [end for end in regulated + ["xpsd.vx"] if end not in values]
+        if missing:
+            raise LoopcheckError(f"{where / 'path.txt'} has no {', '.join(missing)}")
+        off = [f"{end} {1e3 * (values[end] - values['xpsd.vx']):+.1f} mV from vx" for end in regulated
+               if abs(values[end] - values["xpsd.vx"]) > END_WINDOW]
+        if not off:
+            return values
+        failures.append(f"{label}: {'; '.join(off)}")
     raise LoopcheckError("; ".join(failures))
 
 
@@ -545,13 +638,13 @@ def point_runs(spec: PositionSensorSpec, corner, state: State, cpd: float, netli
                folder: Path) -> list:
     """Every loop at one operating point."""
     broken = loops(spec)
-    points = [Point(corner.name, state.name, cpd, loop.name, end_current(spec, state, loop), node=state.node)
+    points = [Point(corner.name, state.name, cpd, loop.name, end_current(spec, state, loop), state_key=state.key)
               for loop in broken]
+    regulated = [loop.end for loop, point in zip(broken, points) if loop.end and point.end_current > 0]
     try:
-        start = solve_path(spec, corner, state, cpd, netlist, broken, root, folder)
+        start = solve_path(spec, corner, state, cpd, netlist, broken, root, folder, regulated)
         output = run_ngspice(ac_deck(spec, corner, state, cpd, str(netlist), start, broken), folder / "ac", root,
                              RUN_LIMIT)
-        regulated = [loop.end for loop, point in zip(broken, points) if loop.end and point.end_current > 0]
         check_operating_point(spec, output, start, regulated)
         for loop, point in zip(broken, points):
             voltage = read_complex(folder / "ac" / f"{loop.name}_voltage.txt", 2)
@@ -563,18 +656,20 @@ def point_runs(spec: PositionSensorSpec, corner, state: State, cpd: float, netli
     return points
 
 
-def run(spec: PositionSensorSpec, corners: list, netlist: Path, runs: Path, workers: int) -> list:
+def run(spec: PositionSensorSpec, corners: list, netlist: Path, runs: Path, workers: int,
+        chosen: tuple = ()) -> list:
     root = kit_root(spec.kit)
     if not netlist.is_file():
         raise LoopcheckError(f"sensor netlist {netlist} is missing; run make build first")
     runs.mkdir(parents=True, exist_ok=True)
     opened = runs / "psd_open.spice"
     opened.write_text(open_netlist(netlist.read_text(), spec))
-    jobs = [(corner, state, cpd) for corner in corners for state in states(spec) for cpd in CAPACITANCES]
+    jobs = [(corner, state, cpd) for corner in corners for state in states(spec) for cpd in state.capacitances
+            if not chosen or state.key in chosen]
 
     def one(job):
         corner, state, cpd = job
-        folder = runs / f"{corner.name}_{state.node}_{'1p' if cpd else '0p'}"
+        folder = runs / f"{corner.name}_{state.key.replace('+', '_').replace(' ', '_')}_{'1p' if cpd else '0p'}"
         return point_runs(spec, corner, state, cpd, opened.resolve(), root, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -646,6 +741,7 @@ def main(argv: list | None = None) -> int:
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--runs", type=Path, default=Path("build/loopcheck"))
     parser.add_argument("--corner", action="append", help="only these corners (default: every corner)")
+    parser.add_argument("--state", action="append", help="only these input states, by key (default: every state)")
     arguments = parser.parse_args(argv)
     try:
         spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
@@ -655,7 +751,11 @@ def main(argv: list | None = None) -> int:
             if unknown:
                 raise LoopcheckError(f"no corner named {', '.join(unknown)}")
             corners = [corner for corner in corners if corner.name in arguments.corner]
-        points = run(spec, corners, arguments.sensor, arguments.runs, arguments.workers)
+        keys = {state.key for state in states(spec)}
+        unknown = sorted(set(arguments.state or ()) - keys)
+        if unknown:
+            raise LoopcheckError(f"no input state keyed {', '.join(unknown)}")
+        points = run(spec, corners, arguments.sensor, arguments.runs, arguments.workers, tuple(arguments.state or ()))
     except (LoopcheckError, CharacteriseError, KitError, SpecError) as error:
         print(f"loopcheck: {error}", file=sys.stderr)
         return 1

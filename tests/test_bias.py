@@ -6,7 +6,7 @@ import pytest
 from schwerpunkt.characterise import CharacteriseError, run_deck
 from schwerpunkt.circuits.bias import CELL, PORTS, bias_subcircuit
 from schwerpunkt.kit import kit_root
-from schwerpunkt.netlist import write_spice
+from schwerpunkt.netlist import Capacitor, write_spice
 from schwerpunkt.opcheck import stack_lines
 from schwerpunkt.sizing import SizingError
 from schwerpunkt.sizing.bias import (BIAS, capacitor, divider, drop, size_bias, size_sink, zero_drive)
@@ -33,11 +33,13 @@ def test_ports_in_order(devices):
     assert PORTS == cell.ports
 
 
-def test_only_kit_transistors(devices):
+def test_only_kit_devices(devices):
     text = write_spice([bias_subcircuit(devices)], "probe")
     body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends"))]
     assert body and all(line.startswith("X") for line in body)
-    assert all(line.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for line in body)
+    transistors = [line for line in body if line.startswith("XM")]
+    assert all(line.split()[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for line in transistors)
+    assert [line.split()[1:4] for line in body if line not in transistors] == [["vpux", "vdd", "cap_cmim"]]
     assert " m=" not in text.lower()
 
 
@@ -45,6 +47,9 @@ def test_every_device_comes_from_the_sizing(devices):
     sizes = {(round(device.finger_w * device.fingers, 6), round(device.segment_l, 6), device.fingers)
              for device in devices.values()}
     for device in bias_subcircuit(devices).devices:
+        if isinstance(device, Capacitor):
+            assert (devices["vpu_comp"].w, devices["vpu_comp"].l) == (device.w, device.l)
+            continue
         assert (round(device.w, 6), round(device.l, 6), device.ng) in sizes, device.name
         assert device.w / device.ng <= 10.0 and device.l <= 10.0
 
@@ -121,7 +126,8 @@ def bench(engine, devices, corner: str) -> str:
     def gate(current):
         return mc_gate_voltage(engine, corner, devices["mc"], current)
 
-    lines = [f"* psd_bias at {corner}", f".lib cornerMOSlv.lib mos_{setting.process}", f".temp {setting.temp:g}",
+    lines = [f"* psd_bias at {corner}", f".lib cornerMOSlv.lib mos_{setting.process}", ".lib cornerCAP.lib cap_typ",
+             f".temp {setting.temp:g}",
              write_spice([bias_subcircuit(devices)], "bias cell"),
              f"Vdd vdd 0 {spec.vdd}", "Vss vss 0 0", f"Iref vdd iref {spec.iref:g}",
              "Xbias iref vx vmc vpu vbp vcas vpull vg gate1 gate2 vdd vss psd_bias",

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -6,8 +7,9 @@ import pytest
 from schwerpunkt.characterise import run_ngspice
 from schwerpunkt.circuits.conveyor import FOLLOWER
 from schwerpunkt.kit import kit_root
-from schwerpunkt.loopcheck import (GAIN_FLOOR, PHASE_FLOOR, LoopcheckError, Margins, Point, check_operating_point,
-                                   margins, nodesets, open_netlist, read_complex, return_ratio, watched, worst)
+from schwerpunkt.loopcheck import (GAIN_FLOOR, HELPER_SENSE, PHASE_FLOOR, RAIL_SENSE, Cut, LoopcheckError, Margins,
+                                   Point, check_operating_point, cut_inside, end_current, loops, margins, nodesets,
+                                   open_netlist, read_complex, return_ratio, states, subcircuits, watched, worst)
 from schwerpunkt.spec import PositionSensorSpec
 
 FREQUENCY = np.logspace(-2, 8, 401)
@@ -160,6 +162,65 @@ def test_the_opened_netlist_cuts_only_the_follower_gates(spec, devices):
     assert text.count("\n") < opened.count("\n")
 
 
+def test_the_opened_netlist_cuts_the_rail_and_the_helper_inside_their_cells(spec, devices):
+    from schwerpunkt.circuits.sensor import sensor_subcircuits
+    from schwerpunkt.netlist import write_spice
+    opened = open_netlist(write_spice(sensor_subcircuits(spec, devices), "psd"), spec)
+    cells = subcircuits(opened)
+    for cell, device, net, sense in (("psd_bias", "Mpasspu", "vpux", RAIL_SENSE),
+                                     ("psd_servo", "Mhelper", "m1", HELPER_SENSE)):
+        body = cells[cell][1]
+        segments = [line.split() for line in body if re.fullmatch(rf"X{device}(_\d+)?", line.split()[0])]
+        assert segments and all(tokens[2] == sense for tokens in segments)
+        assert f"Vinj {sense} {net} dc 0 ac 0" in body and f"Iinj 0 {sense} dc 0 ac 0" in body
+
+
+def test_a_cut_of_a_missing_device_or_net_is_refused(spec, devices):
+    from schwerpunkt.circuits.sensor import sensor_subcircuits
+    from schwerpunkt.netlist import write_spice
+    text = write_spice(sensor_subcircuits(spec, devices), "psd")
+    with pytest.raises(LoopcheckError, match="no Mnothing"):
+        cut_inside(text, subcircuits(text), Cut("psd_bias", "Mnothing", "vpux", "sense"))
+    with pytest.raises(LoopcheckError, match="no Mpasspu with its gate on vpu"):
+        cut_inside(text, subcircuits(text), Cut("psd_bias", "Mpasspu", "vpu", "sense"))
+
+
+def test_the_middle_states_split_the_light_between_both_ends():
+    spec = PositionSensorSpec()
+    chosen = {state.key: state for state in states(spec)}
+    first, last = loops(spec)[:2]
+    middle = chosen["10+11 most"]
+    assert end_current(spec, middle, first) == pytest.approx(spec.input_max / 2)
+    assert end_current(spec, middle, last) == pytest.approx(spec.input_max / 2)
+    near = chosen["4"]
+    assert end_current(spec, near, first) == pytest.approx(spec.input_max * 16 / 19)
+    assert end_current(spec, near, first) + end_current(spec, near, last) == pytest.approx(spec.input_max)
+
+
+def test_a_start_that_leaves_an_end_off_vx_gives_way_to_the_next(monkeypatch, tmp_path):
+    from schwerpunkt import loopcheck
+    spec = PositionSensorSpec()
+    corner = next(item for item in loopcheck.read_corners(loopcheck.LIMITS) if item.name == "tt")
+    tried = []
+
+    def fake(deck, folder, root, limit):
+        tried.append(folder.name)
+        end = 0.70 + (25e-3 if folder.name == "direct" else 1e-3)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "path.txt").write_text(f"temp-sweep in1 xpsd.vx\n27 {end} 0.70\n")
+        return ""
+
+    monkeypatch.setattr(loopcheck, "run_ngspice", fake)
+    values = loopcheck.solve_path(spec, corner, states(spec)[0], 0.0, tmp_path / "psd.spice", (), tmp_path,
+                                  tmp_path / "point", ["in1"])
+    assert tried == ["direct", "path_80"]
+    assert values["in1"] == pytest.approx(0.701)
+    monkeypatch.setattr(loopcheck, "run_ngspice", lambda deck, folder, root, limit: tried.append(folder.name))
+    with pytest.raises(LoopcheckError, match="was not written"):
+        loopcheck.solve_path(spec, corner, states(spec)[0], 0.0, tmp_path / "psd.spice", (), tmp_path,
+                             tmp_path / "other", ["in1"])
+
+
 def test_a_netlist_without_a_follower_is_refused(spec, devices):
     from schwerpunkt.circuits.sensor import sensor_subcircuits
     from schwerpunkt.netlist import write_spice
@@ -231,20 +292,53 @@ def listed_run(monkeypatch, points, listed):
 
 
 def held(value):
-    return Point("tt", "state", 0.0, "conveyor1", 1e-9, margins=Margins(60.0, 1e3, value, 20.0, value), node=19)
+    return Point("tt", "state", 0.0, "conveyor1", 1e-9, margins=Margins(60.0, 1e3, value, 20.0, value), state_key="19")
 
 
 @pytest.mark.parametrize("margin, listed, code", [
     (PHASE_FLOOR + 1, {}, 0),
     (PHASE_FLOOR - 1, {}, 1),
-    (PHASE_FLOOR - 1, {("conveyor1", "tt", 19, 0): "listed"}, 0),
-    (PHASE_FLOOR + 1, {("conveyor1", "tt", 19, 0): "listed"}, 1),
-    (PHASE_FLOOR - 1, {("conveyor1", "tt", 19, 1): "listed"}, 1),
+    (PHASE_FLOOR - 1, {("conveyor1", "tt", "19", 0): "listed"}, 0),
+    (PHASE_FLOOR + 1, {("conveyor1", "tt", "19", 0): "listed"}, 1),
+    (PHASE_FLOOR - 1, {("conveyor1", "tt", "19", 1): "listed"}, 1),
 ])
 def test_listed_points_gate_nothing_and_a_held_one_fails(monkeypatch, margin, listed, code):
     assert listed_run(monkeypatch, [held(margin)], listed) == code
 
 
 def test_a_point_without_an_operating_point_fails(monkeypatch):
-    point = Point("tt", "state", 0.0, "conveyor1", 1e-9, problem="no operating point", node=19)
+    point = Point("tt", "state", 0.0, "conveyor1", 1e-9, problem="no operating point", state_key="19")
     assert listed_run(monkeypatch, [point], {}) == 1
+
+
+def test_rail_and_helper_loops_against_the_sizing(tmp_path, engine, devices, spec):
+    # tt, 27 C, 10 nA in the middle: both loops' unity from the sizing
+    # against ngspice's double injection, so a capacitor off by two or a gain
+    # left out shows. The sizing's vpu margin takes the second pole at its
+    # least over the corners, so it is a floor to ngspice's at tt.
+    from schwerpunkt import loopcheck
+    from schwerpunkt.build import render
+    from schwerpunkt.sizing.bias import BIAS, MIM_DENSITY, rail_margin, rail_unity
+    from schwerpunkt.sizing.servo import helper_unity
+    netlist = tmp_path / "psd.spice"
+    netlist.write_text(render(spec)["views/psd.spice"])
+    opened = tmp_path / "psd_open.spice"
+    opened.write_text(open_netlist(netlist.read_text(), spec))
+    corner = engine.corners["tt"]
+    state = next(item for item in states(spec) if item.key == "10+11 most")
+    points = {point.loop: point for point in
+              loopcheck.point_runs(spec, corner, state, 0.0, opened, kit_root(spec.kit), tmp_path / "point")}
+    rail, helper = points["vpu"], points["helper"]
+    assert rail.margins and helper.margins, rail.problem
+    follower, mirror = devices["vpu_follower"], devices["servo_mirror"]
+
+    def farad(device):
+        return device.w * device.l * MIM_DENSITY * 1e-12
+
+    assert rail.margins.phase > rail_margin(engine, "tt", follower, farad(devices["vpu_comp"])) - 3
+    assert rail.margins.unity == pytest.approx(rail_unity(engine, "tt", follower, farad(devices["vpu_comp"])),
+                                               rel=0.3)
+    # balanced, the mirror carries half the transconductor's tail
+    assert helper.margins.unity == pytest.approx(
+        helper_unity(engine, "tt", mirror, farad(devices["servo_helper_cap"])) / 2, rel=0.3)
+    assert BIAS.rail_margin_least < rail.margins.phase

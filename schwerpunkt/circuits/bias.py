@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from ..netlist import Subcircuit
+from ..netlist import Capacitor, Subcircuit
 from . import sized
 
 CELL = "psd_bias"
@@ -38,10 +38,13 @@ def bias_subcircuit(devices: dict) -> Subcircuit:
     body += sized("Mrefmc", devices["vmc_reference"], "vset", "vset", "vdd", "vdd")
     body += sized("Msinkmc", devices["vmc_sink"], "vset", "iref", "vss", "vss")
 
-    # vpu rail for the pull-ups: a flipped voltage follower on vset
+    # vpu rail for the pull-ups: a flipped voltage follower on vset, its
+    # dominant pole on the pass device's gate
     body += sized("Mfollowpu", devices["vpu_follower"], "vpux", "vset", "vpu", "vpu")
     body += sized("Msinkpu", devices["vpu_sink"], "vpux", "iref", "vss", "vss")
     body += sized("Mpasspu", devices["vpu_pass"], "vpu", "vpux", "vdd", "vdd")
+    comp = devices["vpu_comp"]
+    body.append(Capacitor("Ccomppu", "vpux", "vdd", comp.w, comp.l))
 
     # pull-up reference diode on vpu
     body += sized("Mpullref", devices["pull_reference"], "vpull", "vpull", "vpu", "vpu")

@@ -32,7 +32,8 @@ def servo_subcircuit(devices: dict) -> Subcircuit:
     body += sized("Mloada", load, "o1", "o1", "vss", "vss")
     body += sized("Mloadb", load, "o2", "o2", "vss", "vss")
 
-    # transconductor; the helper feeds the mirror gates so that their tunneling leaves m1 alone
+    # transconductor; the helper feeds the mirror gates so that their tunneling
+    # leaves m1 alone, and Chelper on m1 is its loop's dominant pole
     body += sized("Mgmtail", devices["servo_gm_tail"], "s2", "vbs", "vdd", "vdd")
     body += sized("Mgma", gm_pair, "m1", "o1", "s2", "s2")
     body += sized("Mgmb", gm_pair, "gout", "o2", "s2", "s2")
@@ -40,6 +41,8 @@ def servo_subcircuit(devices: dict) -> Subcircuit:
     body += sized("Mmirrorb", mirror, "gout", "mg", "vss", "vss")
     body += sized("Mhelper", devices["servo_helper"], "vdd", "m1", "mg", "vss")
     body += sized("Mhelpersink", devices["servo_helper_sink"], "mg", "vbl", "vss", "vss")
+    helper_cap = devices["servo_helper_cap"]
+    body.append(Capacitor("Chelper", "m1", "vss", helper_cap.w, helper_cap.l))
 
     # hold switch, integrator and the clamp at the top of the trim window
     body += sized("Mswitch", devices["servo_switch"], "gout", "hold", "vint", "vdd")

@@ -11,7 +11,7 @@ from ..kit import NMOS, PMOS
 from ..layout.primitives import MAX_FINGER_UM
 from ..tables import TableError
 from .chain import replica_vsg
-from .conveyor import FAST, raised_vgs, regulated_top
+from .conveyor import FAST, MIM_DENSITY, mim, raised_vgs, regulated_top
 from .rules import Context, SizedDevice, SizingError, pick_worst, saturation_need, snap_up, split
 
 
@@ -37,6 +37,10 @@ class BiasDesign:
     pull_follower_current: float = 25e-9
     pull_reference_current: float = 25e-9
     pass_squares: float = 2.0
+    rail_pole: float = 330e3
+    rail_gain: float = 1.6
+    rail_margin: float = 65.0
+    rail_margin_least: float = 60.0
 
 
 BIAS = BiasDesign()
@@ -282,6 +286,8 @@ def size_pull_rail(context: Context, devices: dict) -> dict:
         context.check(f"vpu follower's sink saturated at {name}", gate,
                       need(context, name, rail["vpu_sink"], BIAS.pull_follower_current), "V", "min")
 
+    rail.update(size_rail_compensation(context, follower))
+
     # pull-up reference: a pMOS diode on vpu at a quarter of the pull-up current
     pull = devices["pull_up"]
     rail["pull_reference"] = context.device("pull_reference", PMOS, snap_up(pull.w * BIAS.pull_reference_current /
@@ -289,6 +295,44 @@ def size_pull_rail(context: Context, devices: dict) -> dict:
                                             BIAS.pull_reference_current, "the pull-up at its reference current")
     rail["pull_sink"] = scaled(context, "pull_sink", devices["bias"], BIAS.pull_reference_current)
     return rail
+
+
+def transconductance(context: Context, corner: str, device: SizedDevice, current: float) -> float:
+    table = context.table(device.model, corner, device.w, device.l)
+    return current * table.gm_over_id_at(current / (device.w / device.l))
+
+
+def rail_unity(context: Context, corner: str, follower: SizedDevice, capacitance: float) -> float:
+    """Unity-gain frequency of the vpu loop with a capacitor on the pass
+    device's gate. The follower's drain current charges that gate, and the
+    pass device's gm into vpu's own conductance adds rail_gain, the largest
+    ratio of ngspice's unity to gm over C over the corners and inputs (the
+    local loops study)."""
+    gm = transconductance(context, corner, follower, BIAS.pull_follower_current)
+    return BIAS.rail_gain * gm / (2 * math.pi * capacitance)
+
+
+def rail_margin(context: Context, corner: str, follower: SizedDevice, capacitance: float) -> float:
+    """Two-pole phase margin: the dominant pole on the pass gate and the
+    second at rail_pole, the follower's own (the local loops study)."""
+    return 90.0 - math.degrees(math.atan(rail_unity(context, corner, follower, capacitance) / BIAS.rail_pole))
+
+
+def size_rail_compensation(context: Context, follower: SizedDevice) -> dict:
+    """A MIM from the pass device's gate to vdd, so that gate is the loop's
+    dominant pole. Without it both vpux and vpu carry only device
+    capacitance and the rail oscillates near 2 MHz. The capacitor puts the
+    unity at tan(90 - rail_margin) of the second pole at the corner where
+    the follower's gm is largest."""
+    largest = max(rail_unity(context, corner, follower, 1.0) for corner in context.corners)
+    ratio = math.tan(math.radians(90.0 - BIAS.rail_margin))
+    cap = mim("vpu_comp", largest / (BIAS.rail_pole * ratio),
+              f"vpu loop's dominant pole, {BIAS.rail_margin:g} degrees with the follower's pole")
+    capacitance = cap.w * cap.l * MIM_DENSITY * 1e-15 * 1e3
+    for corner in context.corners:
+        context.check(f"vpu loop phase margin at {corner}", rail_margin(context, corner, follower, capacitance),
+                      BIAS.rail_margin_least, "deg", "min")
+    return {"vpu_comp": cap}
 
 
 def size_cascode_bias(context: Context, devices: dict) -> dict:

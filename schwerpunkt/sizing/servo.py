@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 
 from ..kit import NMOS, PMOS
-from .conveyor import mim, scaled_tail
+from .conveyor import MIM_DENSITY, mim, scaled_tail
 from .rules import SQRT2, Context
 
 # Shapes from the servo study (studies/servo), as W and L of the whole
@@ -41,6 +41,14 @@ SHAPES = {
 }
 CAPACITANCE = 5e-12
 TRIM_TAIL = 14e-9
+
+# The helper's loop (m1, the helper's source mg on the mirror gates, back to
+# m1) has its second pole at mg, whose conductance over its capacitance was
+# 47 kHz at the least, ss, 85 C (the local loops study). A capacitor on m1
+# puts the unity a decade under it with the whole transconductor tail in
+# the mirror, because the mirror stacks add phase of their own near that pole.
+HELPER_POLE = 47e3
+HELPER_RATIO = 10.0
 TRIM_SHAPE = (0.3, 250.0)
 
 
@@ -54,10 +62,30 @@ def size_servo(context: Context, devices: dict) -> dict:
     cell["servo_feed"] = context.device("servo_feed", PMOS, max(feed_w, 0.15), tail.l, LOCAL_CURRENT,
                                         "copy of the normalizer's tail at the local reference's current")
     cell["servo_cap"] = mim("servo_cap", CAPACITANCE, "integrator, its crossover a decade below the fast loops'")
+    cell["servo_helper_cap"] = size_helper_compensation(context, cell["servo_mirror"])
     cell["trim_input"] = context.device("trim_input", NMOS, *TRIM_SHAPE, TRIM_TAIL / 2,
                                         "trim gain of about 0.035 against the OTA's pair")
     cell["trim_tail"] = scaled_tail(context, "trim_tail", devices["bias"], TRIM_TAIL)
     return cell
+
+
+def helper_unity(context: Context, corner: str, mirror, capacitance: float) -> float:
+    """Unity-gain frequency of the helper's loop: the mirror's gm with the
+    whole transconductor tail, over the capacitance on m1."""
+    current = SHAPES["servo_gm_tail"][3]
+    table = context.table(mirror.model, corner, mirror.w, mirror.l)
+    return current * table.gm_over_id_at(current / (mirror.w / mirror.l)) / (2 * math.pi * capacitance)
+
+
+def size_helper_compensation(context: Context, mirror):
+    largest = max(helper_unity(context, corner, mirror, 1.0) for corner in context.corners)
+    cap = mim("servo_helper_cap", HELPER_RATIO * largest / HELPER_POLE,
+              "m1 as the helper loop's dominant pole, a decade under mg's")
+    capacitance = cap.w * cap.l * MIM_DENSITY * 1e-15 * 1e3
+    for corner in context.corners:
+        context.check(f"helper loop: mg's pole over the unity at {corner}",
+                      HELPER_POLE / helper_unity(context, corner, mirror, capacitance), HELPER_RATIO, "", "min")
+    return cap
 
 
 def servo_offset(context: Context, devices: dict) -> float:

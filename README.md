@@ -28,7 +28,8 @@ A specification other than the default is given in TOML, for example `.venv/bin/
 | `make data` | Characterises the unit devices again into `data/`, with the ngspice runs in `build/characterise/` |
 | `make report` | Writes the sizing report `doc/sizing_report.rst` |
 | `make opcheck` | Compares the sizing with ngspice operating points, with the runs in `build/opcheck/`, and fails on a miss that is not a listed miss |
-| `make loopcheck` | Breaks each fast conveyor's loop at its follower's gate, the servo's at its output and the cancellation conveyor's at its input, on a copy of the sensor's netlist, and prints DC gain, unity-gain frequency and both margins at every corner, four inputs and 0 and 1 pF on every input, with the runs in `build/loopcheck/`. It fails on a point below 30 degrees or 6 dB or without an operating point that is not a listed miss, and on a listed one that holds its floor |
+| `make loopcheck` | Breaks each fast conveyor's loop at its follower's gate, the servo's at its output, and inside their cells the cancellation conveyor's at its input, the vpu rail's at its pass device's gate and the servo helper's at the helper's gate, on a copy of the sensor's netlist. It prints DC gain, unity-gain frequency and both margins at every corner for seven inputs (four with 0 and 1 pF on every input, three without), with the runs in `build/loopcheck/`. It fails on a point below 30 degrees or 6 dB or without an operating point that is not a listed miss, and on a listed one that holds its floor |
+| `make restcheck` | Runs the whole sensor in time from its operating point at every corner: at rest with the light in the middle at 1 and 10 nA, kicked by 1 % of the input, and with 10 nA on node 4 after a 0.2 nA pulse into end 1. It fails where the output swings more than 1 % of 2 Ib peak to peak in the last window, or a watched node (vpu, the Mc gates, the servo's m1 and integrator, end 1) does not fall to half its swing after the pulse or below 1 mV |
 | `make signoff` | Runs the sign-off below on a fresh build |
 | `make clean` | Removes `build/` |
 
@@ -40,7 +41,7 @@ Sign-off uses the command `signoff`, which the project needs installed beside ng
 
     signoff run signoff/psd.toml
 
-It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck`, `make loopcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, prints that list and its own run time. On an 8-core machine it ends within the hour. With the fast conveyors and the servo most bench runs end at their first point, so the time of a run on 2 cores is not known for this circuit; the last one measured, on the earlier conveyors, was 48 minutes (the CI time study in `studies/ci_time`).
+It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck`, `make loopcheck`, `make restcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, prints that list and its own run time. On an 8-core machine it ends within the hour. With the fast conveyors and the servo most bench runs end at their first point, so the time of a run on 2 cores is not known for this circuit; the last one measured, on the earlier conveyors, was 48 minutes (the CI time study in `studies/ci_time`).
 
 ## Layout
 
