@@ -301,15 +301,19 @@ def states(spec: PositionSensorSpec) -> tuple:
             State(f"most input on node {near}", str(near), ((near, most),), (0.0,)))
 
 
+def end_shares(spec: PositionSensorSpec, state: State) -> tuple:
+    """Currents that an ideal chain gives end 1 and the last end."""
+    first = sum(current * (spec.nodes - node) / (spec.nodes - 1) for node, current in state.inputs)
+    return first, sum(current for _, current in state.inputs) - first
+
+
 def end_current(spec: PositionSensorSpec, state: State, loop: Loop) -> float:
-    """Current that the conveyor of a loop gives its end with an ideal chain;
-    none for a loop without an end of its own."""
+    """Current that the conveyor of a loop gives its end; none for a loop
+    without an end of its own."""
     if loop.end is None:
         return math.nan
-    first = sum(current * (spec.nodes - node) / (spec.nodes - 1) for node, current in state.inputs)
-    if loop.end == "in1":
-        return first
-    return sum(current for _, current in state.inputs) - first
+    first, last = end_shares(spec, state)
+    return first if loop.end == "in1" else last
 
 
 # the opened netlist
@@ -461,14 +465,16 @@ def watched(spec: PositionSensorSpec) -> list:
 
 
 def ac_deck(spec: PositionSensorSpec, corner, state: State, cpd: float, netlist: str, start: dict,
-            broken: tuple) -> str:
-    """One operating point from the path's nodes, then two AC runs for every loop."""
+            broken: tuple, sweeps: bool = True) -> str:
+    """One operating point from the path's nodes, then two AC runs for every
+    loop. ngspice solves the operating point again for every AC run, so a
+    point that fails is found by a deck without the sweeps first."""
     lines = [f"* loop check at {corner.name}"] + corner_lines(corner) + [f".temp {corner.temp:g}"]
     lines += bench_lines(spec, state, cpd, netlist, probes=True) + injection_lines(broken)
     lines += [f".nodeset v({name})={value:.9g}" for name, value in sorted(start.items())]
     lines += [RESTART_OPTIONS, ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "op"]
     lines += [f"print v({name})" for name in watched(spec)] + ["print i(vdd)"]
-    for loop in broken:
+    for loop in broken if sweeps else ():
         voltage, current = loop.voltage_source, loop.current_source
         lines += [f"alter @{voltage}[acmag] = 1", f"ac {SWEEP}",
                   f"wrdata {loop.name}_voltage.txt v({loop.driver}) v({loop.load})",
@@ -643,9 +649,10 @@ def point_runs(spec: PositionSensorSpec, corner, state: State, cpd: float, netli
     regulated = [loop.end for loop, point in zip(broken, points) if loop.end and point.end_current > 0]
     try:
         start = solve_path(spec, corner, state, cpd, netlist, broken, root, folder, regulated)
-        output = run_ngspice(ac_deck(spec, corner, state, cpd, str(netlist), start, broken), folder / "ac", root,
-                             RUN_LIMIT)
-        check_operating_point(spec, output, start, regulated)
+        for name, sweeps in (("op", False), ("ac", True)):
+            output = run_ngspice(ac_deck(spec, corner, state, cpd, str(netlist), start, broken, sweeps),
+                                 folder / name, root, RUN_LIMIT)
+            check_operating_point(spec, output, start, regulated)
         for loop, point in zip(broken, points):
             voltage = read_complex(folder / "ac" / f"{loop.name}_voltage.txt", 2)
             current = read_complex(folder / "ac" / f"{loop.name}_current.txt", 1)
@@ -733,6 +740,17 @@ def summary(points: list) -> list:
     return lines
 
 
+def chosen_corners(limits: Path, names: list | None) -> list:
+    """The limits file's corners, or those of them named; an unknown name fails."""
+    corners = read_corners(limits)
+    if not names:
+        return corners
+    unknown = sorted(set(names) - {corner.name for corner in corners})
+    if unknown:
+        raise LoopcheckError(f"no corner named {', '.join(unknown)}")
+    return [corner for corner in corners if corner.name in names]
+
+
 def main(argv: list | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m schwerpunkt.loopcheck")
     parser.add_argument("--spec", type=Path, help="specification in TOML (default: the default sensor)")
@@ -745,12 +763,7 @@ def main(argv: list | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
-        corners = read_corners(arguments.limits)
-        if arguments.corner:
-            unknown = sorted(set(arguments.corner) - {corner.name for corner in corners})
-            if unknown:
-                raise LoopcheckError(f"no corner named {', '.join(unknown)}")
-            corners = [corner for corner in corners if corner.name in arguments.corner]
+        corners = chosen_corners(arguments.limits, arguments.corner)
         keys = {state.key for state in states(spec)}
         unknown = sorted(set(arguments.state or ()) - keys)
         if unknown:

@@ -10,11 +10,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import LIMITS
-from .characterise import CharacteriseError, read_corners, run_ngspice
+from .characterise import CharacteriseError, run_ngspice
 from .circuits.sensor import CELL as SENSOR
 from .kit import KitError, kit_root
-from .loopcheck import (END_WINDOW, MATCH, RESTART_OPTIONS, LoopcheckError, State, bench_lines, corner_lines, printed,
-                        solve_path)
+from .loopcheck import (END_WINDOW, MATCH, RESTART_OPTIONS, LoopcheckError, State, bench_lines, chosen_corners,
+                        corner_lines, end_shares, printed, solve_path)
 from .opcheck import OpcheckError
 from .spec import PositionSensorSpec, SpecError, load_spec
 
@@ -96,9 +96,7 @@ def runs(spec: PositionSensorSpec) -> tuple:
 
 def regulated(spec: PositionSensorSpec, state: State) -> list:
     """Ends that carry current with an ideal chain."""
-    first = sum(current * (spec.nodes - node) / (spec.nodes - 1) for node, current in state.inputs)
-    total = sum(current for _, current in state.inputs)
-    return [end for end, share in (("in1", first), (f"in{spec.nodes}", total - first)) if share > 0]
+    return [end for end, share in zip(("in1", f"in{spec.nodes}"), end_shares(spec, state)) if share > 0]
 
 
 def deck(spec: PositionSensorSpec, corner, run: Run, netlist: str, start: dict) -> str:
@@ -229,14 +227,9 @@ def main(argv: list | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         spec = load_spec(arguments.spec) if arguments.spec else PositionSensorSpec()
-        corners = read_corners(arguments.limits)
-        if arguments.corner:
-            unknown = sorted(set(arguments.corner) - {corner.name for corner in corners})
-            if unknown:
-                raise RestcheckError(f"no corner named {', '.join(unknown)}")
-            corners = [corner for corner in corners if corner.name in arguments.corner]
+        corners = chosen_corners(arguments.limits, arguments.corner)
         results = run_all(spec, corners, arguments.sensor, arguments.runs, arguments.workers)
-    except (RestcheckError, CharacteriseError, KitError, SpecError) as error:
+    except (RestcheckError, LoopcheckError, CharacteriseError, KitError, SpecError) as error:
         print(f"restcheck: {error}", file=sys.stderr)
         return 1
     print(table(results))

@@ -8,7 +8,7 @@ from schwerpunkt.characterise import run_ngspice
 from schwerpunkt.circuits.conveyor import FOLLOWER
 from schwerpunkt.kit import kit_root
 from schwerpunkt.loopcheck import (GAIN_FLOOR, HELPER_SENSE, PHASE_FLOOR, RAIL_SENSE, Cut, LoopcheckError, Margins,
-                                   Point, check_operating_point, cut_inside, end_current, loops, margins, nodesets,
+                                   Point, ac_deck, check_operating_point, cut_inside, end_current, loops, margins, nodesets,
                                    open_netlist, read_complex, return_ratio, states, subcircuits, watched, worst)
 from schwerpunkt.spec import PositionSensorSpec
 
@@ -318,7 +318,8 @@ def test_rail_and_helper_loops_against_the_sizing(tmp_path, engine, devices, spe
     # least over the corners, so it is a floor to ngspice's at tt.
     from schwerpunkt import loopcheck
     from schwerpunkt.build import render
-    from schwerpunkt.sizing.bias import BIAS, MIM_DENSITY, rail_margin, rail_unity
+    from schwerpunkt.sizing.bias import BIAS, rail_margin, rail_unity
+    from schwerpunkt.sizing.conveyor import mim_capacitance as farad
     from schwerpunkt.sizing.servo import helper_unity
     netlist = tmp_path / "psd.spice"
     netlist.write_text(render(spec)["views/psd.spice"])
@@ -331,10 +332,6 @@ def test_rail_and_helper_loops_against_the_sizing(tmp_path, engine, devices, spe
     rail, helper = points["vpu"], points["helper"]
     assert rail.margins and helper.margins, rail.problem
     follower, mirror = devices["vpu_follower"], devices["servo_mirror"]
-
-    def farad(device):
-        return device.w * device.l * MIM_DENSITY * 1e-12
-
     assert rail.margins.phase > rail_margin(engine, "tt", follower, farad(devices["vpu_comp"])) - 3
     assert rail.margins.unity == pytest.approx(rail_unity(engine, "tt", follower, farad(devices["vpu_comp"])),
                                                rel=0.3)
@@ -342,3 +339,13 @@ def test_rail_and_helper_loops_against_the_sizing(tmp_path, engine, devices, spe
     assert helper.margins.unity == pytest.approx(
         helper_unity(engine, "tt", mirror, farad(devices["servo_helper_cap"])) / 2, rel=0.3)
     assert BIAS.rail_margin_least < rail.margins.phase
+
+
+def test_the_operating_point_deck_has_no_sweeps():
+    spec = PositionSensorSpec()
+    corner = type("Corner", (), {"name": "tt", "process": "tt", "temp": 27.0})()
+    state = states(spec)[0]
+    both = ac_deck(spec, corner, state, 0.0, "psd.spice", {"in1": 0.7}, loops(spec))
+    alone = ac_deck(spec, corner, state, 0.0, "psd.spice", {"in1": 0.7}, loops(spec), sweeps=False)
+    assert both.count("\nac ") == 2 * len(loops(spec)) and "\nac " not in alone
+    assert "\nop\n" in alone and ".nodeset v(in1)=0.7" in alone

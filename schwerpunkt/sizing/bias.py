@@ -11,7 +11,7 @@ from ..kit import NMOS, PMOS
 from ..layout.primitives import MAX_FINGER_UM
 from ..tables import TableError
 from .chain import replica_vsg
-from .conveyor import FAST, MIM_DENSITY, mim, raised_vgs, regulated_top
+from .conveyor import FAST, mim, mim_capacitance, raised_vgs, regulated_top
 from .rules import Context, SizedDevice, SizingError, pick_worst, saturation_need, snap_up, split
 
 
@@ -328,7 +328,7 @@ def size_rail_compensation(context: Context, follower: SizedDevice) -> dict:
     ratio = math.tan(math.radians(90.0 - BIAS.rail_margin))
     cap = mim("vpu_comp", largest / (BIAS.rail_pole * ratio),
               f"vpu loop's dominant pole, {BIAS.rail_margin:g} degrees with the follower's pole")
-    capacitance = cap.w * cap.l * MIM_DENSITY * 1e-15 * 1e3
+    capacitance = mim_capacitance(cap)
     for corner in context.corners:
         context.check(f"vpu loop phase margin at {corner}", rail_margin(context, corner, follower, capacitance),
                       BIAS.rail_margin_least, "deg", "min")

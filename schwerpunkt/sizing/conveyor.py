@@ -134,6 +134,11 @@ def mim(name: str, capacitance: float, rule: str) -> SizedDevice:
                        gm_over_id=0.0, vgs=0.0, sigma_vt=0.0, rule=rule)
 
 
+def mim_capacitance(device: SizedDevice) -> float:
+    """Capacitance of a cap_cmim in F."""
+    return device.w * device.l * MIM_DENSITY * 1e-12
+
+
 def size_fast(context: Context, devices: dict) -> dict:
     """Every device of the fast conveyor but Mc. The mirrors are small,
     because the servo and not these devices sets the end difference, and

@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 
 from ..kit import NMOS, PMOS
-from .conveyor import MIM_DENSITY, mim, scaled_tail
+from .conveyor import mim, mim_capacitance, scaled_tail
 from .rules import SQRT2, Context
 
 # Shapes from the servo study (studies/servo), as W and L of the whole
@@ -81,7 +81,7 @@ def size_helper_compensation(context: Context, mirror):
     largest = max(helper_unity(context, corner, mirror, 1.0) for corner in context.corners)
     cap = mim("servo_helper_cap", HELPER_RATIO * largest / HELPER_POLE,
               "m1 as the helper loop's dominant pole, a decade under mg's")
-    capacitance = cap.w * cap.l * MIM_DENSITY * 1e-15 * 1e3
+    capacitance = mim_capacitance(cap)
     for corner in context.corners:
         context.check(f"helper loop: mg's pole over the unity at {corner}",
                       HELPER_POLE / helper_unity(context, corner, mirror, capacitance), HELPER_RATIO, "", "min")
