@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 
 from ..kit import NMOS, PMOS
+from .bias import transconductance
 from .conveyor import mim, mim_capacitance, scaled_tail
 from .rules import SQRT2, Context
 
@@ -72,9 +73,7 @@ def size_servo(context: Context, devices: dict) -> dict:
 def helper_unity(context: Context, corner: str, mirror, capacitance: float) -> float:
     """Unity-gain frequency of the helper's loop: the mirror's gm with the
     whole transconductor tail, over the capacitance on m1."""
-    current = SHAPES["servo_gm_tail"][3]
-    table = context.table(mirror.model, corner, mirror.w, mirror.l)
-    return current * table.gm_over_id_at(current / (mirror.w / mirror.l)) / (2 * math.pi * capacitance)
+    return transconductance(context, corner, mirror, SHAPES["servo_gm_tail"][3]) / (2 * math.pi * capacitance)
 
 
 def size_helper_compensation(context: Context, mirror):

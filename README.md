@@ -41,7 +41,7 @@ Sign-off uses the command `signoff`, which the project needs installed beside ng
 
     signoff run signoff/psd.toml
 
-It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck`, `make loopcheck`, `make restcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, prints that list and its own run time. On an 8-core machine it ends within the hour. With the fast conveyors and the servo most bench runs end at their first point, so the time of a run on 2 cores is not known for this circuit; the last one measured, on the earlier conveyors, was 48 minutes (the CI time study in `studies/ci_time`).
+It runs the kit's DRC and LVS, extracts parasitics, checks the LEF, compares the committed views with a fresh build and holds every figure against the specification. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows and parts not yet built or met. CI (`.ci/run`) installs `make` and the Python `venv` module where they are missing, runs `make`, `make opcheck`, `make loopcheck`, `make restcheck` and `make test`, then runs `signoff run` whole with `.venv/bin` first on the `PATH`, prints that list and its own run time. On an 8-core machine a clean clone of commit 2891176 took 4681 s, which is over the hour that CI is allowed. The sign-off's specification benches took 2312 s of it, nearly all in runs that end without a first point of the whole sensor (a position run takes 60 to 150 s to give up, and 40 mismatch samples at tt, 1 nA are among them). The time of a run on 2 cores is not known for this circuit; the last one measured, on the earlier conveyors, was 48 minutes (the CI time study in `studies/ci_time`).
 
 ## Layout
 
